@@ -1,0 +1,45 @@
+* ------------------------------------------------------------------------------
+* quiet.spice: no clock edge from a 10 uV input plus noise
+* ------------------------------------------------------------------------------
+
+* supplies
+VDD      vdd    0      {vdd}
+
+* enable through 1 kOhm
+VEN      ens    0      {vdd}
+REN      ens    en     1k
+
+* ISQ from a PMOS mirror, stand-in for the bias block's output leg
+IBIAS    pbias  0      50n
+XMPB     pbias  pbias  vdd    vdd   sky130_fd_pr__pfet_01v8  w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPO     isq    pbias  vdd    vdd   sky130_fd_pr__pfet_01v8  w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* crystal node at start-up: 10 uV sine plus seeded white noise
+* The first stage's .noise run at tt, held at its threshold, gives 480 nV/rtHz
+* at 32 kHz and about 200 uV rms over its bandwidth, referred to XIN. Steps of
+* 0.5 mV rms every 1 us give about 700 nV/rtHz, 1.5 times that.
+VSIN     xs     xn     sin(0.4 10u 32768)
+VNOISE   xn     0      trrandom(2 1u 0 0.5m 0)
+RS       xs     xin    1k
+CXIN     xin    0      15p
+
+XSQ      vdd    0      en     xin   isq   clk   epiq_squarer
+
+* clock load
+XLOAD    clk    0      0      vdd   vdd   clkb  sky130_fd_sc_hd__inv_2
+CLOAD    clk    0      20f
+
+.control
+tran 5n 200u 0 20n
+let vh    = v(vdd)[0]/2
+let last  = length(time)-1
+let prev  = last-1
+let level = v(clk) gt vh
+* edges after the first 10 us
+let steps = abs(level[1,$&last] - level[0,$&prev]) * (time[1,$&last] gt 10u)
+let clk_edges = mean(steps)*length(steps)
+echo "clk_edges = $&clk_edges"
+let clk_level = level[$&last]
+echo "clk_level = $&clk_level"
+.endc
+.end

@@ -1,0 +1,16 @@
+* ------------------------------------------------------------------------------
+* epiq.spice: Epiq 32.768 kHz crystal oscillator, top level
+* ------------------------------------------------------------------------------
+* The four leaves are listed in the sign-off configuration and brought in by
+* name; benches include this file for the top alone.
+
+.subckt epiq VDD VSS EN GM1 GM0 XIN XOUT CLK
+* reference
+XREF   VDD VSS EN IREF                           epiq_ref
+* bias mirror
+XBIAS  VDD VSS EN GM1 GM0 IREF XOUT ISQ IRF      epiq_bias
+* Pierce stage
+XCORE  VDD VSS XIN XOUT IRF                      epiq_pierce
+* squarer
+XSQ    VDD VSS EN XIN ISQ CLK                    epiq_squarer
+.ends epiq

@@ -1,0 +1,85 @@
+# ------------------------------------------------------------------------------
+# osc.py: whole-oscillator bench with the crystal preset below steady state
+# ------------------------------------------------------------------------------
+import csv
+import sys
+from pathlib import Path
+
+from . import deck, ngspice
+from .measure import MeasureError, clock, envelope, growth_rate, mean_between
+from .waves import WaveError, read_wrdata
+
+PRESETS = ngspice.ROOT / "benches" / "osc_preset.csv"
+PRESET_SHARE = 0.85
+STOP = 4e-3
+SETTLE = 0.5e-3
+CLOCK_FROM = 2e-3
+MAX_STEP = 0.25e-6
+
+
+def steady_amplitude(corner, table=PRESETS):
+    """The steady XIN amplitude (V) that a transistor run found at this corner."""
+    with Path(table).open() as file:
+        rows = [row for row in csv.DictReader(line for line in file if not line.startswith("#"))]
+    found = [row for row in rows if row.get("corner") == corner]
+    if len(found) != 1:
+        raise MeasureError(f"{table} has {len(found)} rows for corner {corner}, not one")
+    return float(found[0]["a_steady_mv"]) * 1e-3
+
+
+def write_deck(env, vpreset):
+    vdd = float(env["SIGNOFF_VDD"])
+    return f"""* osc at {env['SIGNOFF_CORNER']}
+{deck.includes(env['SIGNOFF_HEADER'], env['SIGNOFF_NETLIST'])}
+{deck.pins(vdd)}
+XDUT     vdd 0 en gm1 gm0 xin xout clk epiq
+XBOARD   xin xout vpad 0 xtal_board
+XXTAL    xin xout xtal_motional vpreset={vpreset:.6g}
+.save v(xin) v(clk) i(vdd)
+.control
+set wr_singlescale
+set wr_vecnames
+tran 0.1u {STOP:g} 0 {MAX_STEP:g}
+wrdata osc.txt v(xin) v(clk) i(vdd)
+.endc
+.end
+"""
+
+
+def figures(data, vdd):
+    """Growth first; clock figures only for an envelope that grows."""
+    t = data["scale"]
+    times, amplitudes = envelope(t, data["xin"], start=SETTLE)
+    values = {"growth_per_s": growth_rate(times, amplitudes), "a_first_mv": 1e3 * amplitudes[0],
+              "a_last_mv": 1e3 * amplitudes[-1]}
+    if values["growth_per_s"] <= 0:
+        return values, (f"the XIN envelope does not grow ({values['growth_per_s']:.3g} /s from "
+                        f"{values['a_first_mv']:.1f} mV): no sustained oscillation, so no clock figure")
+    found = clock(t, data["clk"], vdd, start=CLOCK_FROM)
+    rises = found["rises"]
+    values |= {"f_clk_khz": found["f_hz"] / 1e3, "duty_pct": 100 * found["duty"],
+               "idd_na": -1e9 * mean_between(t, data["vdd"], rises[0], rises[-1])}
+    return values, ""
+
+
+def main():
+    try:
+        env = ngspice.environment()
+        folder = Path(env["SIGNOFF_DIR"])
+        preset = PRESET_SHARE * steady_amplitude(env["SIGNOFF_CORNER"])
+        ngspice.run(write_deck(env, deck.preset_volts(preset)), folder, "osc")
+        data = read_wrdata(folder / "osc.txt", ["xin", "clk", "vdd"])
+        values, verdict = figures(data, float(env["SIGNOFF_VDD"]))
+    except (MeasureError, WaveError, ngspice.SimulationError) as fault:
+        print(f"osc: {fault}", file=sys.stderr)
+        return 1
+    values["a_preset_mv"] = 1e3 * preset
+    for name, value in values.items():
+        print(f"{name} = {value:.7g}")
+    if verdict:
+        print(f"osc: {verdict}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,50 @@
+# Epiq design notes
+
+Each design failure met while building Epiq is kept here with its cause and its fix.
+Unless a line says otherwise, figures come from `signoff sim signoff/epiq.toml BENCH
+--corner CORNER` on the schematic, or from plain ngspice sweeps of the block named,
+during the first transistor cut.
+
+## 1. Reference (epiq_ref)
+
+The porting note (Porting the Oguey reference to SKY130) lists every change from the
+textbook source with its measured reason. The failures met on the way were these.
+
+| case | cause | fix |
+|---|---|---|
+| line sensitivity 60 %/V in the first cut (sweep, tt) | DIBL of the M2 pair and the PMOS output conductance; longer PMOS devices did not help | cascode M9 on M2's drain with its gate on N6, and self-cascoded PMOS units: 0.15 %/V (refstart, tt, 1.62 and 1.98 V) |
+| loop gain 0.82 and sigma(IREF) 10.9 % at K = 8 (refloop and refstart, tt) | M6 and M7 only moderately inverted (S6/S7 = 0.6) | K = 16, S6/(2 S7) = 0.44 with M6 at 2 IREF, larger mirror and pair devices: margin 3.1 dB, sigma 3.1 % |
+| IREF +25 % at ff_hot (sweep) | narrow M6 and M7 units (W = 0.56 um) follow the corner's active-width shift | units about 1 um wide: +12.9 % |
+| a kick into the M1 diode alone never started the loop (refstart, tt) | the gate of the M2 cascode (N6) was never charged | a second kick device into N6 |
+| 540 us start-up after the supply ramp at ss_cold | the kick gates coupled SENSE up to 0.6 V, so the kick gave only about 60 nA | 100 fF MIM capacitor on SENSE: 236 us |
+| ringing of 256 nA on the bench's ammeter | trapezoidal integration at long steps | refstart integrates with gear |
+| refstart took 40 s at ff_hot | junction leakage near the default gmin current during the ramp | gmin = 1e-15 in refstart: 4 s |
+| refstart could pass a reference that never started | a band crossing found in the noise of a dead reference | the figures are printed only when both final currents exceed 5 nA |
+| refloop's own check failed in mismatch samples | it compared the opened loop with a second instance, which draws its own mismatch | the opened loop's own current is checked |
+
+## 2. Bias mirror and Pierce stage (epiq_bias, epiq_pierce)
+
+| case | cause | fix |
+|---|---|---|
+| no room for Rf's gate with standard PMOS | pfet_01v8 needs a V_SG of 0.75 to 1.0 V at nA currents, and XIN sits at 0.42 to 0.52 V, so the gate would have to go below VSS | Rf and its replica are pfet_01v8_lvt (V_SG about 0.25 V), each well tied to its own middle node or source |
+| a narrow replica would not track Mn | Rf depends exponentially on V(XIN) - V(IRF), and a 0.42 um device carries another threshold than Mn | MD and MS are built of Mn's own W = 2.5 um, L = 1 um units, eight in series: V(IRF) tracks V(XIN) within 7 mV at every corner |
+
+## 3. Squarer (epiq_squarer)
+
+| case | cause | fix |
+|---|---|---|
+| thresholds +4.2 and -15 mV instead of a symmetric 17 mV | a starved-inverter second stage switched near VDD/2 while stage 1's output sits at the replica level (0.42 V) | the second stage is an NMOS common-source stage with the replica's W/L and current |
+| duty 53.9 % (sqduty, tt) | a W = 4 um, L = 4 um second-stage gate (140 fF) slowed stage 1 to 5 us delays | W = 0.5 um, L = 0.5 um, same W/L |
+| duty 53.3 % at ff_hot | stage 1's output fell 1.4 V but rose 0.42 V, so the two delays differed by 0.8 us | a PMOS clamp caps the output near 0.8 V |
+| IN's mean moved with amplitude (+202 and -225 mV half-waves) | the gate capacitance of a W = 4 um, L = 4 um input device against Cc is non-linear | W = 2 um, L = 2 um |
+| 20 nA of leakage at ff_hot | minimum-length enable and clamp devices | L = 0.5 um for enable logic and clamps, 0.3 um in the Schmitt stacks |
+| hysteresis 8.4 mV at ff_hot | a 3:4 unit ratio | 2:3 units: 12.8 to 19.1 mV over the corners |
+| hysteresis centred at -2.7 mV | a replica at the geometric mean (2.5 units) | 2.33 units (2 units plus 3 in series): within 0.5 mV at tt and ss |
+| a 5 ns edge read as 19 ns | a 20 ns maximum step in sqduty | 2 ns maximum step (about 70 s a corner) |
+
+## 4. Benches
+
+| case | cause | fix |
+|---|---|---|
+| the whole IP's operating point came out at XIN = 0 V, XOUT = 20 mV with 200 nA of KCL error, and a 0.3 ms transient did not finish in 5 minutes (iref and osc, tt) | the kit's diode sky130_fd_pr__diode_pd2nw_05v5 stalls ngspice: one such diode fed 200 nA through 2.5 MOhm does not converge in gmin or source stepping, nor in a transient operating point; the _lvt, _hvt and _11v0 variants behave alike, while pw2nd_05v5 is fine | the supply-side pad ESD of the bench crystal is a gate-off PMOS clamp (pfet_01v8, W = 10 um, L = 0.5 um) whose drain carries the 100 um2 junction: rneg at tt runs in 3 s and osc in 1 min 44 s |
+| the osc bench started XIN at 102 mV when 127.5 mV was asked for (osc, tt) | the preset converted the motional current to an XIN swing with C1 alone | the swing is Im / (w C) with C = (C1 C2 + C0'(C1 + C2)) / C2 = 18.7 pF |
