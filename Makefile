@@ -9,7 +9,7 @@ CORNER  ?= tt
 TEMP    ?=
 CORNERS := tt ss_cold ss_hot ff_hot
 
-.PHONY: all tools sim rneg mc preset dead-pierce test pytest signoff pending layout model datasheet clean
+.PHONY: all tools sim rneg bench mc preset dead-pierce test pytest signoff pending layout model datasheet clean
 
 all: test
 
@@ -36,6 +36,12 @@ rneg: $(VENV) tools
 	@mkdir -p build; for corner in $(CORNERS); do \
 	  signoff sim $(CONFIG) rneg --corner $$corner > build/rneg.$$corner.log 2>&1 || { cat build/rneg.$$corner.log; exit 1; }; \
 	  grep -E "^row rneg" build/rneg.$$corner.log || { cat build/rneg.$$corner.log; exit 1; }; \
+	done
+
+# any bench at the four corners, e.g. make bench NAME=wake
+bench: $(VENV) tools
+	@mkdir -p build; for corner in $(CORNERS); do \
+	  signoff sim $(CONFIG) $(NAME) --corner $$corner --out build/signoff/$(NAME)_$$corner || exit 1; \
 	done
 
 mc: $(VENV) tools
