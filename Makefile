@@ -55,8 +55,11 @@ dead-pierce: $(VENV) tools
 	rm -rf build/dead-pierce && mkdir -p build/dead-pierce
 	rsync -a --exclude build --exclude .venv --exclude .git ./ build/dead-pierce/
 	ln -s ../../.venv build/dead-pierce/.venv
-	cd build/dead-pierce && patch -p1 < tests/faults/dead_pierce.patch && signoff sim signoff/epiq.toml osc --corner tt
-	cat build/dead-pierce/build/signoff/epiq.sim.osc/spec/osc/tt/command.log
+	cd build/dead-pierce && patch -p1 < tests/faults/dead_pierce.patch
+	-cd build/dead-pierce && signoff sim signoff/epiq.toml osc --corner tt
+	@log=build/dead-pierce/build/signoff/epiq.sim.osc/spec/osc/tt/command.log; cat $$log; \
+	  grep -q "^growth_per_s" $$log || { echo "dead-pierce: the osc bench gave no growth figure"; exit 1; }; \
+	  ! grep -q "^f_clk_khz" $$log || { echo "dead-pierce: a clock figure for a stage with no gain"; exit 1; }
 
 # ---- not built yet -----------------------------------------------------------
 layout model datasheet:

@@ -34,24 +34,9 @@ save xine xoute xins xouts
 * every node starts at 0 V with the supplies
 tran 1u 10m 0 4u uic
 
-* final point: mean over the last millisecond
-meas tran vfin_en  avg v(xine) from=9m to=10m
-meas tran vfin_sup avg v(xins) from=9m to=10m
-
-* last exit from the 5 mV band; a band never crossed from above leaves 0
-let thi_en  = 0
-let thi_sup = 0
-let hi_en  = vfin_en + 5m
-let lo_en  = vfin_en - 5m
-let hi_sup = vfin_sup + 5m
-let lo_sup = vfin_sup - 5m
-meas tran thi_en  when v(xine)=hi_en  cross=last
-meas tran tlo_en  when v(xine)=lo_en  cross=last
-meas tran thi_sup when v(xins)=hi_sup cross=last
-meas tran tlo_sup when v(xins)=lo_sup cross=last
-
-let t_wake_en_ms     = (max(thi_en, tlo_en) - 100u)*1000
-let t_wake_supply_ms = max(thi_sup, tlo_sup)*1000
-print t_wake_en_ms t_wake_supply_ms
+* the post script takes the settling times from these
+set wr_singlescale
+set wr_vecnames
+wrdata wake.txt v(xine) v(xins)
 .endc
 .end

@@ -6,9 +6,9 @@ from pathlib import Path
 
 import numpy as np
 
-from . import deck, ngspice
+from . import deck, ngspice, report
 from .measure import MeasureError, mean_between
-from .waves import WaveError, read_wrdata
+from .waves import read_wrdata
 
 VDD_LOW = 1.62
 VDD_HIGH = 1.98
@@ -67,27 +67,23 @@ def figures(at_corner, nominal):
             "line_pct_per_v": 100 * abs(at_corner["high"] - at_corner["low"]) / (VDD_HIGH - VDD_LOW) / at_corner["corner"]}
 
 
+def measure():
+    env = ngspice.environment()
+    folder = Path(env["SIGNOFF_DIR"])
+    ngspice.run(write_deck(f"iref at {env['SIGNOFF_CORNER']} {env['SIGNOFF_SEED']}", env["SIGNOFF_HEADER"],
+                           env["SIGNOFF_NETLIST"], float(env["SIGNOFF_VDD"])), folder, "iref")
+    at_corner = currents(folder / "iref.txt")
+    header, vdd = ngspice.nominal_header()
+    (folder / "nominal_header.spice").write_text(header)
+    nominal_folder = folder / "nominal"
+    nominal_folder.mkdir(exist_ok=True)
+    ngspice.run(write_deck("iref at nominal tt", folder / "nominal_header.spice", env["SIGNOFF_NETLIST"], vdd),
+                nominal_folder, "iref")
+    return figures(at_corner, currents(nominal_folder / "iref.txt"))
+
+
 def main():
-    try:
-        env = ngspice.environment()
-        folder = Path(env["SIGNOFF_DIR"])
-        ngspice.run(write_deck(f"iref at {env['SIGNOFF_CORNER']} {env['SIGNOFF_SEED']}", env["SIGNOFF_HEADER"],
-                               env["SIGNOFF_NETLIST"], float(env["SIGNOFF_VDD"])), folder, "iref")
-        at_corner = currents(folder / "iref.txt")
-        header, vdd = ngspice.nominal_header()
-        (folder / "nominal_header.spice").write_text(header)
-        nominal_folder = folder / "nominal"
-        nominal_folder.mkdir(exist_ok=True)
-        ngspice.run(write_deck("iref at nominal tt", folder / "nominal_header.spice", env["SIGNOFF_NETLIST"], vdd),
-                    nominal_folder, "iref")
-        nominal = currents(nominal_folder / "iref.txt")
-        values = figures(at_corner, nominal)
-    except (MeasureError, WaveError, ngspice.SimulationError) as fault:
-        print(f"iref: {fault}", file=sys.stderr)
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report.emit("iref", measure)
 
 
 if __name__ == "__main__":

@@ -3,6 +3,9 @@
 # ------------------------------------------------------------------------------
 import numpy as np
 
+OFFSET_MAX = 10e-3
+VDS_MIN = 0.1
+
 
 class MeasureError(ValueError):
     """A figure that the waveform does not give."""
@@ -155,6 +158,18 @@ def mean_between(t, y, first, last):
     times = np.concatenate(([first], t[inside], [last]))
     values = np.concatenate(([np.interp(first, t, y)], y[inside], [np.interp(last, t, y)]))
     return float(np.trapezoid(values, times) / (last - first))
+
+
+# ---- Pierce operating point --------------------------------------------------
+
+def operating_point_faults(v_xin, v_xout):
+    """Reasons to refuse a Pierce bias point: Rf must hold XIN at XOUT, and Mn must stay saturated."""
+    faults = []
+    if abs(v_xin - v_xout) > OFFSET_MAX:
+        faults.append(f"V(XIN) - V(XOUT) = {1e3 * (v_xin - v_xout):.1f} mV, beyond +-{1e3 * OFFSET_MAX:.0f} mV: Rf does not hold the bias")
+    if v_xout < VDS_MIN:
+        faults.append(f"V_DS(Mn) = {v_xout:.3f} V, below {VDS_MIN} V: Mn is in triode")
+    return faults
 
 
 # ---- negative resistance -----------------------------------------------------

@@ -5,9 +5,9 @@ import csv
 import sys
 from pathlib import Path
 
-from . import deck, ngspice
-from .measure import MeasureError, clock, envelope, growth_rate, mean_between
-from .waves import WaveError, read_wrdata
+from . import deck, ngspice, report
+from .measure import MeasureError, clock, envelope, growth_rate, mean_between, operating_point_faults
+from .waves import read_wrdata
 
 PRESETS = ngspice.ROOT / "benches" / "osc_preset.csv"
 PRESET_SHARE = 0.85
@@ -35,10 +35,12 @@ def write_deck(env, vpreset):
 XDUT     vdd 0 en gm1 gm0 xin xout clk epiq
 XBOARD   xin xout vpad 0 xtal_board
 XXTAL    xin xout xtal_motional vpreset={vpreset:.6g}
-.save v(xin) v(clk) i(vdd)
+.save v(xin) v(xout) v(clk) i(vdd)
 .control
 set wr_singlescale
 set wr_vecnames
+op
+wrdata osc_op.txt v(xin) v(xout)
 tran 0.1u {STOP:g} 0 {MAX_STEP:g}
 wrdata osc.txt v(xin) v(clk) i(vdd)
 .endc
@@ -62,23 +64,23 @@ def figures(data, vdd):
     return values, ""
 
 
-def main():
-    try:
-        env = ngspice.environment()
-        folder = Path(env["SIGNOFF_DIR"])
-        preset = PRESET_SHARE * steady_amplitude(env["SIGNOFF_CORNER"])
-        ngspice.run(write_deck(env, deck.preset_volts(preset)), folder, "osc")
-        data = read_wrdata(folder / "osc.txt", ["xin", "clk", "vdd"])
-        values, verdict = figures(data, float(env["SIGNOFF_VDD"]))
-    except (MeasureError, WaveError, ngspice.SimulationError) as fault:
-        print(f"osc: {fault}", file=sys.stderr)
-        return 1
-    values["a_preset_mv"] = 1e3 * preset
-    for name, value in values.items():
-        print(f"{name} = {value:.7g}")
+def measure():
+    env = ngspice.environment()
+    folder = Path(env["SIGNOFF_DIR"])
+    preset = PRESET_SHARE * steady_amplitude(env["SIGNOFF_CORNER"])
+    ngspice.run(write_deck(env, deck.preset_volts(preset)), folder, "osc")
+    op = read_wrdata(folder / "osc_op.txt", ["xin", "xout"])
+    faults = operating_point_faults(float(op["xin"][-1]), float(op["xout"][-1]))
+    if faults:
+        raise MeasureError("refused operating point: " + "; ".join(faults))
+    values, verdict = figures(read_wrdata(folder / "osc.txt", ["xin", "clk", "vdd"]), float(env["SIGNOFF_VDD"]))
     if verdict:
         print(f"osc: {verdict}")
-    return 0
+    return values | {"a_preset_mv": 1e3 * preset}
+
+
+def main():
+    return report.emit("osc", measure)
 
 
 if __name__ == "__main__":

@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 import signals
-from epiq import iref, osc, rneg
+from epiq import iref, osc, rneg, wake
 from epiq.measure import MeasureError
 from epiq.waves import WaveError, read_wrdata
 
@@ -133,3 +133,32 @@ def test_iref_line_sensitivity_is_a_size_either_way(low, high):
 def test_iref_of_a_dead_reference_fails():
     with pytest.raises(MeasureError, match="running state"):
         iref.figures({"low": 1e-12, "corner": 1e-12, "high": 1e-12}, {"low": 25e-9, "corner": 25e-9, "high": 25e-9})
+
+
+def test_osc_refuses_the_operating_point_that_rneg_refuses():
+    from epiq.measure import operating_point_faults
+    assert operating_point_faults(0.478, 0.477) == []
+    assert len(operating_point_faults(0.0, 0.02)) == 2
+
+
+# ---- wake post ---------------------------------------------------------------
+
+def write_wake(folder, tau_en, tau_supply, final=0.478):
+    t = np.linspace(0, 10e-3, 20001)
+    enable = np.where(t < 100e-6, 0.0, final * (1 - np.exp(-(t - 100e-6) / tau_en)))
+    supply = final * (1 - np.exp(-t / tau_supply))
+    (folder / "wake.txt").write_text(signals.wrdata_text([t, enable, supply], names=["time", "v(xine)", "v(xins)"]))
+
+
+@pytest.mark.parametrize("tau_en, tau_supply", [(0.2e-3, 0.5e-3), (0.5e-3, 0.2e-3)])
+def test_wake_times_from_each_start(tmp_path, tau_en, tau_supply):
+    write_wake(tmp_path, tau_en, tau_supply)
+    values = wake.figures(tmp_path)
+    assert values["t_wake_en_ms"] == pytest.approx(1e3 * tau_en * np.log(478 / 5), rel=2e-3)
+    assert values["t_wake_supply_ms"] == pytest.approx(1e3 * tau_supply * np.log(478 / 5), rel=2e-3)
+
+
+def test_wake_of_an_unbiased_stage_fails(tmp_path):
+    write_wake(tmp_path, 0.2e-3, 0.2e-3, final=0.01)
+    with pytest.raises(MeasureError, match="not biased"):
+        wake.figures(tmp_path)

@@ -40,11 +40,39 @@ The top subcircuit `epiq` (cells/epiq.spice) has the following pins.
 The four blocks are one subcircuit a file in cells/: epiq_ref (the reference),
 epiq_bias (the mirror), epiq_pierce (the Pierce stage and its pseudo-resistor) and
 epiq_squarer. Benches are plain ngspice decks in benches/, except iref, osc and preset,
-whose commands are in the Python package epiq/ with the post script of rneg.
+whose commands are in the Python package epiq/ with the post scripts of rneg and wake.
 
 ## 3. Results
 
-RESULTS_TABLE
+The following table gives every row of the locked sign-off limits with its worst
+figure over the corners it is judged at. Every figure is a schematic figure: no block
+is drawn yet. All come from one run of `signoff run signoff/epiq.toml` on 2026-12-25
+at the four locked corners (tt 1.8 V 27 C; ss_cold ss 1.62 V 0 C; ss_hot ss 1.62 V
+70 C; ff_hot ff 1.98 V 70 C), with 30 fixed-seed mismatch samples at tt for
+iref_mismatch.
+
+| row | limit | figure (worst) | where | view | status |
+|---|---|---|---|---|---|
+| rneg | >= 200 kOhm | 296.5 kOhm (296.5 to 342.7) | ss_hot | schematic | met; the specification asks for it extracted |
+| iref_corners | -30 to +30 % | +12.9 % (-10.1 to +12.9) | ff_hot | schematic | met |
+| iref_mismatch | -30 to +30 % | -6.1 % (-6.1 to +5.4, 30 samples) | tt | schematic | met |
+| ref_startup_supply | < 1000 us | 283 us (228 to 283) | tt | schematic | met |
+| ref_startup_enable | < 1000 us | 298 us (275 to 298) | ss_cold | schematic | met |
+| ref_startup_off | <= 1 % | 7.2e-7 % | ff_hot | schematic | met |
+| ref_loop | >= 1 dB | 3.01 dB (3.01 to 3.22) | ss_cold | schematic | met |
+| idd | <= 750 nA | 516 nA | tt | schematic | met; the specification asks for it with the core extracted |
+| duty | 40 to 60 % | 54.0 % (48.9 to 54.0) | ss_cold | schematic | met |
+| osc_tt | 32.735 to 32.801 kHz | 32.7705 kHz | tt | schematic | met |
+| osc | 32.735 to 32.801 kHz | 32.7589 kHz (32.7589 to 32.7705) | ss_cold | schematic | met |
+| startup | < 2.5 s | none | | model | pending: the model is not built yet |
+| model_rneg | <= 15 % | none | | model | pending: the model is not built yet |
+| jitter (stretch) | < 5 ns rms | none | | model | pending: the model is not built yet |
+| line_sens (stretch) | < 5 %/V | 0.35 %/V (0.04 to 0.35) | ss_hot | schematic | met |
+
+The osc bench starts the crystal at 85 % of the steady XIN amplitude that `make
+preset` found on the transistors (285 to 293 mV over the corners) and prints the clock
+only after the XIN envelope has grown: by 0.85 /s at tt and 1.57 to 1.86 /s at the
+other corners, against the crystal's own decay of -4.45 /s.
 
 ## 4. Commands
 
@@ -58,8 +86,9 @@ Two commands set up a fresh machine and run everything that CI runs.
 Each target installs the Python packages that it needs (requirements.txt: numpy, scipy,
 pytest, matplotlib) into .venv. Further targets are `make sim CORNER=ss TEMP=70` (the
 osc bench at a process corner and temperature), `make mc` (the 30-sample mismatch run
-of the reference), `make preset` (the steady amplitudes that the osc bench starts
-below) and `make dead-pierce` (the osc bench on a copy whose Pierce stage has no
+of the reference), `make bench NAME=wake` (any bench at the four corners; wake, quiet
+and sqduty are the project's own benches that no locked row reads), `make preset` (the
+steady amplitudes that the osc bench starts below) and `make dead-pierce` (the osc bench on a copy whose Pierce stage has no
 gain). `make layout`, `make model` and `make datasheet` are not built yet and fail
 with that message.
 

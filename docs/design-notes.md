@@ -48,3 +48,24 @@ textbook source with its measured reason. The failures met on the way were these
 |---|---|---|
 | the whole IP's operating point came out at XIN = 0 V, XOUT = 20 mV with 200 nA of KCL error, and a 0.3 ms transient did not finish in 5 minutes (iref and osc, tt) | the kit's diode sky130_fd_pr__diode_pd2nw_05v5 stalls ngspice: one such diode fed 200 nA through 2.5 MOhm does not converge in gmin or source stepping, nor in a transient operating point; the _lvt, _hvt and _11v0 variants behave alike, while pw2nd_05v5 is fine | the supply-side pad ESD of the bench crystal is a gate-off PMOS clamp (pfet_01v8, W = 10 um, L = 0.5 um) whose drain carries the 100 um2 junction: rneg at tt runs in 3 s and osc in 1 min 44 s |
 | the osc bench started XIN at 102 mV when 127.5 mV was asked for (osc, tt) | the preset converted the motional current to an XIN swing with C1 alone | the swing is Im / (w C) with C = (C1 C2 + C0'(C1 + C2)) / C2 = 18.7 pF |
+
+## 5. Targets of the plan still missed
+
+Every locked limit is met on the schematic (Epiq, section Results). The plan's own
+targets, which leave margin for the drawn core, are missed in these places.
+
+| target | figure | run | note |
+|---|---|---|---|
+| steady XIN amplitude 100 to 200 mV | 285 to 293 mV | `make preset`, four corners | the large-signal \|Rneg\| falls roughly as 1/A, which points to the starved current, not Mn's triode region, as what sets the amplitude; from the 0.48 V bias less the swing, XOUT's trough is estimated near 0.19 V at tt, not measured; an earlier run of the same bench over 79 to 197 mV gave 241, 188, 151 and 125 kOhm at tt |
+| duty 50 +- 3 % | 54.0 % at ss_cold | osc bench | the squarer alone gives 48.5 to 49.2 % at ss_cold with a sine input (sqduty), so the difference comes from the Pierce waveform or the real ISQ; not yet traced |
+| regenerative edges <= 10 ns | 12.5 ns fall at ss_cold | sqduty | the Schmitt's short-channel limiter loses current at low drain voltage and its drain junction adds capacitance, leaving a slow tail below 0.4 V |
+| squarer static about 4 IREF | 149 nA at ff_hot | sqduty | mostly switching current of the stronger starved stages, plus the clamp |
+| squarer input noise <= 70 uV rms | about 200 uV rms at tt | .noise of the first stage at its threshold, plain ngspice | by sqrt(2) v_n / (2 pi f A) this is a period jitter of about 11 ns at 120 mV and 4.7 ns at the measured 290 mV amplitude, against the stretch row's 5 ns; the model will give the row's figure |
+| reference start-up <= 200 us at ss_cold | 234 us (supply), 298 us (EN) | refstart | the slow node is N6, about 5 pF of M6 and M7 gate, made slower by a loop gain of 0.7 |
+| reference supply about 4 IREF | 126 nA (5 IREF) at tt | refstart | the price of the faster N6 pole and the 3 dB loop margin |
+
+The squarer's input pseudo-resistor spreads from 55 MOhm (ff, 70 C) to 0.6 TOhm (ss,
+0 C), so after an EN edge at ss_cold its input bias takes about 0.3 s to settle. No
+bench covers that yet: sqduty and quiet start from the operating point. The
+reference's start-up kick is fed from the EN pin, which therefore sources 1 to 1.7 uA
+for a few tens of microseconds at each start.
