@@ -8,7 +8,7 @@ import pytest
 
 import signals
 from epiq import iref, osc, rneg, wake
-from epiq.measure import MeasureError
+from epiq.measure import MeasureError, operating_point_faults
 from epiq.waves import WaveError, read_wrdata
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -135,8 +135,7 @@ def test_iref_of_a_dead_reference_fails():
         iref.figures({"low": 1e-12, "corner": 1e-12, "high": 1e-12}, {"low": 25e-9, "corner": 25e-9, "high": 25e-9})
 
 
-def test_osc_refuses_the_operating_point_that_rneg_refuses():
-    from epiq.measure import operating_point_faults
+def test_operating_point_check_refuses_the_point_that_the_kit_diode_gave():
     assert operating_point_faults(0.478, 0.477) == []
     assert len(operating_point_faults(0.0, 0.02)) == 2
 

@@ -76,21 +76,21 @@ other corners, against the crystal's own decay of -4.45 /s.
 
 ## 4. Commands
 
-Two commands set up a fresh machine and run everything that CI runs.
+Two commands set up a fresh machine; the second is what CI runs.
 
 | command | what it does |
 |---|---|
 | `make rneg` | prints \|Rneg\| at 32.768 kHz at each corner, each figure marked schematic or extracted |
 | `make test` | runs the pytest cases, then `signoff run` on every configuration in signoff/, then prints signoff/pending |
 
-Each target installs the Python packages that it needs (requirements.txt: numpy, scipy,
-pytest, matplotlib) into .venv. Further targets are `make sim CORNER=ss TEMP=70` (the
-osc bench at a process corner and temperature), `make mc` (the 30-sample mismatch run
-of the reference), `make bench NAME=wake` (any bench at the four corners; wake, quiet
-and sqduty are the project's own benches that no locked row reads), `make preset` (the
-steady amplitudes that the osc bench starts below) and `make dead-pierce` (the osc bench on a copy whose Pierce stage has no
-gain). `make layout`, `make model` and `make datasheet` are not built yet and fail
-with that message.
+Each target installs the Python packages that it needs (requirements.txt: numpy,
+scipy, pytest, matplotlib) into .venv. Further targets are `make sim CORNER=ss
+TEMP=70` (the osc bench at a process corner and temperature), `make mc` (the 30-sample
+mismatch run of the reference), `make bench NAME=wake` (any bench at the four corners;
+wake, quiet and sqduty are the project's own benches that no locked row reads), `make
+preset` (the steady amplitudes that the osc bench starts below) and `make dead-pierce`
+(the osc bench on a copy whose Pierce stage has no gain). `make layout`, `make model`
+and `make datasheet` are not built yet and fail with that message.
 
 The project needs the sign-off command `signoff`, which is installed on the machine,
 together with ngspice 45 and the SKY130 kit under `$PDK_ROOT`. Its last line is the
