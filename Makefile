@@ -9,7 +9,7 @@ CORNER  ?= tt
 TEMP    ?=
 CORNERS := tt ss_cold ss_hot ff_hot
 
-.PHONY: all tools sim rneg bench mc preset dead-pierce test pytest signoff pending layout model datasheet clean
+.PHONY: all tools sim rneg bench mc preset dead-pierce crossings test pytest signoff pending layout model datasheet clean
 
 all: test
 
@@ -20,7 +20,7 @@ $(VENV): requirements.txt
 	touch $(VENV)
 
 tools:
-	@for tool in ngspice signoff patch; do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
+	@for tool in ngspice signoff patch magic; do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
 
 # ---- simulations -------------------------------------------------------------
 # CORNER is a locked corner or a process; a process takes the locked corner
@@ -44,34 +44,64 @@ bench: $(VENV) tools
 	  signoff sim $(CONFIG) $(NAME) --corner $$corner --out build/signoff/$(NAME)_$$corner || exit 1; \
 	done
 
-mc: $(VENV) tools
-	signoff sim $(CONFIG) iref --corner tt --samples 30
+# 30 fixed-seed mismatch samples at tt of every bench that matching moves
+MC_BENCHES := iref refstart refloop refdip rneg osc
+mc: $(VENV) tools layout
+	@mkdir -p build; signoff sim $(CONFIG) $(MC_BENCHES) --corner tt --samples 30 -j $$(nproc) --out build/mc > build/mc.log 2>&1; \
+	  status=$$?; grep -E "mismatch:|^row " build/mc.log; \
+	  [ $$status -eq 0 ] || { echo "mc: signoff sim exited with $$status; see build/mc.log"; exit 1; }
 
 preset: $(VENV) tools
 	$(PYTHON) -m epiq.preset table
 
-# osc bench on a copy whose Pierce stage has no gain: it must print no clock figure
+# osc bench on a copy whose Pierce stage has no gain: it must print no clock
+# figure; the patch changes the schematic, so the schematic is simulated
 dead-pierce: $(VENV) tools
 	rm -rf build/dead-pierce && mkdir -p build/dead-pierce
 	rsync -a --exclude build --exclude .venv --exclude .git ./ build/dead-pierce/
 	ln -s ../../.venv build/dead-pierce/.venv
 	cd build/dead-pierce && patch -p1 < tests/faults/dead_pierce.patch
-	-cd build/dead-pierce && signoff sim signoff/epiq.toml osc --corner tt
+	-cd build/dead-pierce && signoff sim signoff/epiq.toml osc --corner tt --schematic
 	@log=build/dead-pierce/build/signoff/epiq.sim.osc/spec/osc/tt/command.log; cat $$log; \
 	  grep -q "^growth_per_s" $$log || { echo "dead-pierce: the osc bench gave no growth figure"; exit 1; }; \
 	  ! grep -q "^f_clk_khz" $$log || { echo "dead-pierce: a clock figure for a stage with no gain"; exit 1; }
 
+# ---- layout ------------------------------------------------------------------
+# one Magic script a drawn block, each writing build/layout/CELL.gds
+LAYOUTS := $(basename $(notdir $(wildcard layout/epiq_*.tcl)))
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: tools
+	@mkdir -p build/layout docs/plots
+	@for cell in $(LAYOUTS); do \
+	  rm -f build/layout/$$cell.gds; \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) layout/$$cell.tcl < /dev/null > build/layout/$$cell.log 2>&1 \
+	    || { cat build/layout/$$cell.log; echo "layout: magic failed on $$cell"; exit 1; }; \
+	  test -s build/layout/$$cell.gds || { cat build/layout/$$cell.log; echo "layout: no GDS for $$cell"; exit 1; }; \
+	  $${PYTHON_EXE:-python3} layout/png.py build/layout/$$cell.gds docs/plots/$$cell.png || exit 1; \
+	  echo "layout: build/layout/$$cell.gds, docs/plots/$$cell.png"; \
+	done
+
+# ---- crossings (outside CI) --------------------------------------------------
+CROSSINGS := ss_cold_hv ff_hot_lv ff_cold sf_cold sf_hot fs_cold fs_hot ss_cold_rc_low ff_hot_rc_high
+crossings: $(VENV) tools
+	@mkdir -p build/crossings; for corner in $(CROSSINGS); do \
+	  signoff sim runs/crossings.toml $(NAME) --corner $$corner -j 1 --out build/crossings/$(NAME)_$$corner \
+	    > build/crossings/$(NAME)_$$corner.log 2>&1; \
+	  echo "---- $(NAME) at $$corner"; grep -E "^(row|  )|=" build/crossings/$(NAME)_$$corner.log | head -40; \
+	done
+
 # ---- not built yet -----------------------------------------------------------
-layout model datasheet:
+model datasheet:
 	@echo "make $@: not built yet; see signoff/pending"; exit 1
 
 # ---- tests and sign-off ------------------------------------------------------
-test: pytest signoff pending
+test: pytest layout signoff pending
 
 pytest: $(VENV)
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(VENV) tools
+signoff: $(VENV) tools layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 pending:

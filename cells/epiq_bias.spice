@@ -5,12 +5,18 @@
 .subckt epiq_bias VDD VSS EN GM1 GM0 IREF IXO ISQ IRF
 
 * ---- input diode and turn-round legs -----------------------------------------
+* Self-cascoded NMOS units: the upper device, 16 times the lower's W/L, holds
+* the lower one's V_DS near 0.1 V in all three legs, so the 0.45 V difference between the diode's
+* drain and the sinks' drains no longer reaches the ratio (IXO was 8.45 IREF)
 * input diode, the load the reference is characterised with
-XMNI   IREF  IREF  VSS   VSS   sky130_fd_pr__nfet_01v8  w=4    l=4    nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58
+XMNI   NI    IREF  VSS   VSS   sky130_fd_pr__nfet_01v8  w=4    l=4    nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58
+XMNIC  IREF  IREF  NI    VSS   sky130_fd_pr__nfet_01v8  w=16   l=1    nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * diode leg sink, 1:1
-XMN2   PG    IREF  VSS   VSS   sky130_fd_pr__nfet_01v8  w=4    l=4    nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58
+XMN2   N2    IREF  VSS   VSS   sky130_fd_pr__nfet_01v8  w=4    l=4    nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58
+XMN2C  PG    IREF  N2    VSS   sky130_fd_pr__nfet_01v8  w=16   l=1    nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * cascode bias leg sink, 1:1
-XMN3   PC    IREF  VSS   VSS   sky130_fd_pr__nfet_01v8  w=4    l=4    nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58
+XMN3   N3    IREF  VSS   VSS   sky130_fd_pr__nfet_01v8  w=4    l=4    nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58
+XMN3C  PC    IREF  N3    VSS   sky130_fd_pr__nfet_01v8  w=16   l=1    nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * PMOS diode leg under a low-voltage cascode, gate from the cascode drain
 XMPD   ND    PG    VDD   VDD   sky130_fd_pr__pfet_01v8  w=4    l=2    nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58
@@ -74,8 +80,26 @@ XMQ2   Q2    PG    VDD   VDD   sky130_fd_pr__pfet_01v8  w=4    l=2    nf=1 ad=1.
 XCQ2   ISQ   PC    Q2    VDD   sky130_fd_pr__pfet_01v8  w=4    l=1    nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58
 
 * ---- IRF: half a unit, two mirror devices stacked ----------------------------
+* gives 0.60 IREF, not 0.5, from the short stacked devices; Rf is set by its
+* replica's current, so only the replica's 7 U_T per unit moves with it
 XMR1   R1    PG    VDD   VDD   sky130_fd_pr__pfet_01v8  w=4    l=2    nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58
 XMR2   R2    PG    R1    VDD   sky130_fd_pr__pfet_01v8  w=4    l=2    nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58
 XCR    IRF   PC    R2    VDD   sky130_fd_pr__pfet_01v8  w=4    l=1    nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58
+
+* ---- estimated wire loads ---------------------------------------------------
+* Minimum-width met1 with its neighbours, about 0.1 fF/um, over the block's
+* estimated routes: gate lines along the 17 mirror units about 80 um, each
+* output to its block about 100 um, the input from the reference 50 um.
+CWPG   PG    VSS   8f
+CWPC   PC    VSS   8f
+CWPC1  PC1   VSS   4f
+CWPC0  PC0   VSS   3f
+CWIREF IREF  VSS   5f
+CWIXO  IXO   VSS   10f
+CWISQ  ISQ   VSS   10f
+CWIRF  IRF   VSS   10f
+CWENB  ENB   VSS   3f
+CWGM1B GM1B  VSS   2f
+CWGM0B GM0B  VSS   2f
 
 .ends epiq_bias

@@ -6,14 +6,10 @@ import os
 import re
 from pathlib import Path
 
+from . import crystal
 from .ngspice import ROOT, SimulationError
 
 CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
-F_XTAL = 32768.0
-CM_FF = 3.0
-# XIN swing per motional current: Im / (w * C), C = (C1 C2 + C0' (C1 + C2)) / C2
-# with C1 = C2 = 15.1 pF and C0' = 1.8 pF
-XIN_CAP_PF = 18.7
 
 
 def kit_cell(name):
@@ -24,14 +20,16 @@ def kit_cell(name):
     return found[0] + "\n"
 
 
-def motional_current(amplitude):
+def motional_current(amplitude, xtal=None):
     """Motional current amplitude (A) that swings XIN by amplitude (V)."""
-    return amplitude * 2 * math.pi * F_XTAL * XIN_CAP_PF * 1e-12
+    xtal = xtal or crystal.read()
+    return amplitude * 2 * math.pi * xtal.f * xtal.xin_cap
 
 
-def preset_volts(amplitude):
+def preset_volts(amplitude, xtal=None):
     """Step on Cm that starts the motional current of an XIN amplitude (V): Im / (w * Cm)."""
-    return amplitude * XIN_CAP_PF * 1e-12 / (CM_FF * 1e-15)
+    xtal = xtal or crystal.read()
+    return amplitude * xtal.xin_cap / xtal.cm
 
 
 def pins(vdd, gm1=1, gm0=0, supply=None):

@@ -39,6 +39,26 @@ def crossings(t, v, level, edge):
 
 # ---- clock -------------------------------------------------------------------
 
+def fitted_period(edges, spread=0.2):
+    """Period from a least-squares line through every edge time against its cycle number.
+
+    The edges must be one a cycle: a step that is not within spread of the
+    fitted period means a missed or extra edge, and is refused.
+    """
+    edges = np.asarray(edges, float)
+    if edges.size < 3:
+        raise MeasureError(f"{edges.size} edges, fewer than three for a fitted period")
+    count = np.arange(edges.size)
+    period, _ = np.polyfit(count, edges, 1)
+    if period <= 0:
+        raise MeasureError("edge times do not advance")
+    steps = np.diff(edges)
+    if np.any(np.abs(steps / period - 1) > spread):
+        raise MeasureError(f"an edge step of {steps[np.argmax(np.abs(steps - period))]:.4g} s is not one "
+                           f"period of {period:.4g} s: a missed or extra edge")
+    return float(period)
+
+
 def clock(t, clk, vdd, start=0.0, least_cycles=4):
     """Frequency, duty cycle and edges of a rail-to-rail clock after start.
 
@@ -63,7 +83,9 @@ def clock(t, clk, vdd, start=0.0, least_cycles=4):
         if inside.size != 1:
             raise MeasureError(f"the cycle from {first:.6g} s has {inside.size} falling edges")
         high.append(inside[0] - first)
-    period = (rises[-1] - rises[0]) / periods.size
+    # rising and falling edges fitted apart, since their delays differ
+    inner = falls[(falls > rises[0]) & (falls < rises[-1])]
+    period = (fitted_period(rises) * rises.size + fitted_period(inner) * inner.size) / (rises.size + inner.size)
     return {"f_hz": 1.0 / period, "duty": float(np.sum(high) / (rises[-1] - rises[0])), "rises": rises,
             "period_spread": float(np.ptp(periods) / period)}
 

@@ -6,7 +6,8 @@ import sys
 from pathlib import Path
 
 from . import deck, ngspice, report
-from .measure import MeasureError, clock, envelope, growth_rate, mean_between, operating_point_faults
+from .measure import (MeasureError, clock, crossings, envelope, fitted_period, growth_rate, mean_between,
+                      operating_point_faults)
 from .waves import read_wrdata
 
 PRESETS = ngspice.ROOT / "benches" / "osc_preset.csv"
@@ -14,7 +15,9 @@ PRESET_SHARE = 0.85
 STOP = 4e-3
 SETTLE = 0.5e-3
 CLOCK_FROM = 2e-3
-MAX_STEP = 0.25e-6
+# At 0.25 us the trapezoidal rule's phase error pulled f_clk 214 ppm low at tt
+# (32.76623 against 32.77323 kHz at 0.05 us); at 0.05 us it is about 9 ppm.
+MAX_STEP = 0.05e-6
 
 
 def steady_amplitude(corner, table=PRESETS):
@@ -42,7 +45,7 @@ set wr_vecnames
 op
 wrdata osc_op.txt v(xin) v(xout)
 tran 0.1u {STOP:g} 0 {MAX_STEP:g}
-wrdata osc.txt v(xin) v(clk) i(vdd)
+wrdata osc.txt v(xin) v(xout) v(clk) i(vdd)
 .endc
 .end
 """
@@ -61,7 +64,24 @@ def figures(data, vdd):
     rises = found["rises"]
     values |= {"f_clk_khz": found["f_hz"] / 1e3, "duty_pct": 100 * found["duty"],
                "idd_na": -1e9 * mean_between(t, data["vdd"], rises[0], rises[-1])}
+    values |= swing(t, data, rises[0], rises[-1])
     return values, ""
+
+
+def swing(t, data, first, last):
+    """XIN's own frequency and both pins' extremes over the clock window.
+
+    XIN's frequency is fitted through its rising crossings of its mean, each
+    interpolated, to compare with the clock's and with the crystal's pulling.
+    """
+    inside = (t >= first) & (t <= last)
+    xin = data["xin"][inside]
+    values = {"f_xin_khz": 1e-3 / fitted_period(crossings(t[inside], xin, mean_between(t, data["xin"], first, last),
+                                                                     "rise"))}
+    for name in ("xin", "xout"):
+        values[f"{name}_min_mv"] = 1e3 * float(data[name][inside].min())
+        values[f"{name}_max_mv"] = 1e3 * float(data[name][inside].max())
+    return values
 
 
 def measure():
@@ -73,7 +93,7 @@ def measure():
     faults = operating_point_faults(float(op["xin"][-1]), float(op["xout"][-1]))
     if faults:
         raise MeasureError("refused operating point: " + "; ".join(faults))
-    values, verdict = figures(read_wrdata(folder / "osc.txt", ["xin", "clk", "vdd"]), float(env["SIGNOFF_VDD"]))
+    values, verdict = figures(read_wrdata(folder / "osc.txt", ["xin", "xout", "clk", "vdd"]), float(env["SIGNOFF_VDD"]))
     if verdict:
         print(f"osc: {verdict}")
     return values | {"a_preset_mv": 1e3 * preset}

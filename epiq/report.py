@@ -5,6 +5,7 @@ import os
 import sys
 from pathlib import Path
 
+from .crystal import CrystalError
 from .measure import MeasureError
 from .ngspice import SimulationError
 from .waves import WaveError
@@ -19,7 +20,7 @@ def emit(name, compute):
     """Print compute()'s figures as 'name = value', or the reason there are none, and return the exit code."""
     try:
         values = compute()
-    except (MeasureError, WaveError, SimulationError) as fault:
+    except (MeasureError, WaveError, SimulationError, CrystalError) as fault:
         print(f"{name}: {fault}", file=sys.stderr)
         return 1
     for key, value in values.items():

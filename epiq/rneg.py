@@ -3,11 +3,9 @@
 # ------------------------------------------------------------------------------
 import sys
 
-from . import report
+from . import crystal, report
 from .measure import MeasureError, operating_point_faults, rneg_ohm
 from .waves import read_wrdata
-
-F_XTAL = 32768.0
 
 
 def figures(folder):
@@ -18,7 +16,7 @@ def figures(folder):
         raise MeasureError("refused operating point: " + "; ".join(faults))
     ac = read_wrdata(folder / "rneg_ac.txt", ["xin", "xout"], complex_values=True)
     # 1 A is injected into XIN and drawn from XOUT, so the voltage is Z_c.
-    rneg = rneg_ohm(ac["scale"], ac["xin"] - ac["xout"], F_XTAL)
+    rneg = rneg_ohm(ac["scale"], ac["xin"] - ac["xout"], crystal.read().f)
     return {"rneg_kohm": rneg / 1e3, "op_xin_v": v_xin, "op_xout_v": v_xout}
 
 

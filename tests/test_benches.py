@@ -83,7 +83,8 @@ def test_rneg_post_without_ac_data_fails(tmp_path):
 
 def oscillator(rate, stop=4e-3, duty=0.48, idd=520e-9):
     t = signals.clock_time(stop, duty)
-    return {"scale": t, "xin": signals.sine(t, 0.12, rate=rate), "clk": signals.square(t, VDD, duty),
+    return {"scale": t, "xin": signals.sine(t, 0.12, rate=rate), "xout": signals.sine(t, 0.3, rate=rate, phase=3.44),
+            "clk": signals.square(t, VDD, duty),
             "vdd": -idd * (1 + 0.5 * np.cos(2 * np.pi * signals.F_XTAL * t))}
 
 
@@ -94,6 +95,10 @@ def test_osc_gives_clock_figures_for_a_growing_envelope():
     assert values["f_clk_khz"] == pytest.approx(32.768, rel=1e-6)
     assert values["duty_pct"] == pytest.approx(48.0, abs=0.05)
     assert values["idd_na"] == pytest.approx(520.0, rel=1e-3)
+    assert values["f_xin_khz"] == pytest.approx(32.768, rel=2e-6)
+    # the window ends near 4 ms, where the envelope has grown by exp(3 x 4 ms)
+    assert values["xin_max_mv"] == pytest.approx(400 + 120 * np.exp(0.012), abs=0.5)
+    assert values["xout_min_mv"] == pytest.approx(400 - 300 * np.exp(0.012), abs=1.0)
 
 
 def test_osc_gives_no_clock_figure_for_a_crystal_ringing_down():

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 import signals
-from epiq.measure import (MeasureError, clock, crossings, envelope, growth_rate, mean_between, rneg_ohm,
+from epiq.measure import (MeasureError, clock, crossings, envelope, fitted_period, growth_rate, mean_between, rneg_ohm,
                           settling_time)
 
 VDD = 1.8
@@ -130,3 +130,25 @@ def test_rneg_of_a_lossy_stage_fails():
 def test_rneg_needs_the_crystal_frequency():
     with pytest.raises(MeasureError, match="no point"):
         rneg_ohm([30000.0], [-250e3 - 5e5j], 32768.0)
+
+
+# ---- fitted period -----------------------------------------------------------
+
+def test_fitted_period_through_jittered_edges():
+    rng = np.random.default_rng(3)
+    edges = 1e-6 + PERIOD * np.arange(60) + rng.normal(0, 2e-9, 60)
+    assert fitted_period(edges) == pytest.approx(PERIOD, rel=10e-6)
+
+
+@pytest.mark.parametrize("missing", [5, 40])
+def test_fitted_period_refuses_a_missed_edge(missing):
+    edges = np.delete(PERIOD * np.arange(60), missing)
+    with pytest.raises(MeasureError, match="missed or extra"):
+        fitted_period(edges)
+
+
+def test_clock_frequency_resolves_ten_ppm():
+    frequency = signals.F_XTAL * (1 + 160e-6)
+    t = signals.clock_time(60 / frequency, 0.5, frequency=frequency)
+    found = clock(t, signals.square(t, VDD, 0.5, frequency=frequency), VDD)
+    assert found["f_hz"] / signals.F_XTAL - 1 == pytest.approx(160e-6, abs=2e-6)
