@@ -9,7 +9,7 @@ CORNER  ?= tt
 TEMP    ?=
 CORNERS := tt ss_cold ss_hot ff_hot
 
-.PHONY: all tools sim rneg bench mc preset dead-pierce crossings test pytest signoff pending layout model datasheet clean
+.PHONY: all tools sim rneg bench mc preset dead-pierce crossings results test pytest signoff pending layout model datasheet clean
 
 all: test
 
@@ -81,6 +81,14 @@ layout: tools
 	  $${PYTHON_EXE:-python3} layout/png.py build/layout/$$cell.gds docs/plots/$$cell.png || exit 1; \
 	  echo "layout: build/layout/$$cell.gds, docs/plots/$$cell.png"; \
 	done
+
+# ---- results table: the last sign-off run (extracted core) beside the schematic
+ROW_BENCHES := iref refstart refloop rneg osc
+results: $(VENV) tools
+	@test -f build/signoff/epiq/spec/values.csv || { echo "results: run make signoff first"; exit 1; }
+	@signoff sim $(CONFIG) $(ROW_BENCHES) --schematic -j $$(nproc) --out build/schematic > build/schematic.log 2>&1 \
+	  || { tail -20 build/schematic.log; exit 1; }
+	$(PYTHON) -m epiq.results build/signoff/epiq/spec/values.csv build/schematic/spec/values.csv
 
 # ---- crossings (outside CI) --------------------------------------------------
 CROSSINGS := ss_cold_hv ff_hot_lv ff_cold sf_cold sf_hot fs_cold fs_hot ss_cold_rc_low ff_hot_rc_high

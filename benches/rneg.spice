@@ -29,7 +29,8 @@ CLOAD    clk    0      20f
 
 .control
 op
-wrdata rneg_op.txt v(xin) v(xout)
+* IRF is the Rf replica's node, which should sit at XIN's level
+wrdata rneg_op.txt v(xin) v(xout) v(xepiq.irf)
 ac lin 1 32768 32768
 wrdata rneg_ac.txt v(xin) v(xout)
 .endc

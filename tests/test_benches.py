@@ -50,9 +50,9 @@ def test_wrdata_refuses_the_wrong_number_of_vectors(tmp_path):
 
 # ---- rneg post ---------------------------------------------------------------
 
-def write_rneg(folder, v_xin, v_xout, impedance):
-    (folder / "rneg_op.txt").write_text(signals.wrdata_text([np.zeros(1), np.array([v_xin]), np.array([v_xout])],
-                                                            single_scale=False))
+def write_rneg(folder, v_xin, v_xout, impedance, v_irf=0.395):
+    (folder / "rneg_op.txt").write_text(signals.wrdata_text([np.zeros(1), np.array([v_xin]), np.array([v_xout]),
+                                                             np.array([v_irf])], single_scale=False))
     frequency = np.array([32768.0])
     (folder / "rneg_ac.txt").write_text(signals.wrdata_text([frequency, np.array([impedance + 0.2 - 0.1j]),
                                                              np.array([0.2 - 0.1j])], single_scale=False))
@@ -62,6 +62,8 @@ def test_rneg_post_gives_kohm(tmp_path):
     write_rneg(tmp_path, 0.402, 0.400, -263e3 - 4.1e5j)
     values = rneg.figures(tmp_path)
     assert values["rneg_kohm"] == pytest.approx(263.0, rel=1e-6)
+    assert values["offset_mv"] == pytest.approx(2.0)
+    assert values["rf_track_mv"] == pytest.approx(7.0)
 
 
 @pytest.mark.parametrize("v_xin, v_xout, words", [(0.42, 0.40, "beyond"), (0.38, 0.40, "beyond"),
