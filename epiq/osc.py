@@ -18,6 +18,7 @@ CLOCK_FROM = 2e-3
 # At 0.25 us the trapezoidal rule's phase error pulled f_clk 214 ppm low at tt
 # (32.76623 against 32.77323 kHz at 0.05 us); at 0.05 us it is about 9 ppm.
 MAX_STEP = 0.05e-6
+TRIODE = 50e-3
 
 
 def steady_amplitude(corner, table=PRESETS):
@@ -81,6 +82,9 @@ def swing(t, data, first, last):
     for name in ("xin", "xout"):
         values[f"{name}_min_mv"] = 1e3 * float(data[name][inside].min())
         values[f"{name}_max_mv"] = 1e3 * float(data[name][inside].max())
+    # below about 2 U_T of V_DS Mn has left saturation
+    low = (data["xout"] < TRIODE).astype(float)
+    values["xout_triode_pct"] = 100 * mean_between(t, low, first, last)
     return values
 
 

@@ -52,7 +52,11 @@ def margin(value, limit):
 
 
 def worst(figures, limit):
-    """The figure nearest its limit (or furthest beyond it) as (where, value, netlist, margin)."""
+    """The figure nearest its limit (or furthest beyond it) as (where, value, netlist, margin).
+
+    The netlist word is the sign-off's, which says schematic while any block of
+    the bench has no layout; the table names its two runs instead.
+    """
     if not figures:
         return None
     return min(((where, value, netlist, margin(value, limit)) for where, value, netlist in figures),
@@ -65,7 +69,7 @@ def text(value):
 
 def table(limit_rows, extracted, schematic):
     """Markdown lines: each row's worst figure in both runs and its margin."""
-    lines = ["| row | limit | unit | extracted (worst, where) | margin | schematic (worst, where) | margin |",
+    lines = ["| row | limit | unit | core extracted (worst, where) | margin | all schematic (worst, where) | margin |",
              "|---|---|---|---|---|---|---|"]
     for name, limit in limit_rows.items():
         bound = " to ".join(text(limit[side]) for side in ("min", "max") if limit[side] is not None)
@@ -73,7 +77,7 @@ def table(limit_rows, extracted, schematic):
         cells = []
         for run in (extracted, schematic):
             found = worst(run.get(name, []), limit)
-            cells += ["none", ""] if found is None else [f"{text(found[1])} ({found[0]}, {found[2]})", text(found[3])]
+            cells += ["none", ""] if found is None else [f"{text(found[1])} ({found[0]})", text(found[3])]
         label = f"{name} (stretch)" if limit["stretch"] else name
         lines.append(f"| {label} | {bound} | {limit['unit']} | " + " | ".join(cells) + " |")
     return lines

@@ -101,6 +101,18 @@ def test_osc_gives_clock_figures_for_a_growing_envelope():
     # the window ends near 4 ms, where the envelope has grown by exp(3 x 4 ms)
     assert values["xin_max_mv"] == pytest.approx(400 + 120 * np.exp(0.012), abs=0.5)
     assert values["xout_min_mv"] == pytest.approx(400 - 300 * np.exp(0.012), abs=1.0)
+    # never below 50 mV here
+    assert values["xout_triode_pct"] == 0
+
+
+def test_osc_triode_share_of_a_clipped_xout():
+    """XOUT = 0.3 + 0.35 sin is below 50 mV while sin < -0.25/0.35: 1/2 - asin(0.25/0.35)/pi of each period."""
+    t = signals.clock_time(4e-3, 0.48)
+    data = oscillator(rate=3.0)
+    data["xout"] = np.maximum(0.3 + 0.35 * np.sin(2 * np.pi * signals.F_XTAL * t), 0.0)
+    values, verdict = osc.figures(data, VDD)
+    expected = 100 * (0.5 - np.arcsin(0.25 / 0.35) / np.pi)
+    assert verdict == "" and values["xout_triode_pct"] == pytest.approx(expected, abs=0.3)
 
 
 def test_osc_gives_no_clock_figure_for_a_crystal_ringing_down():

@@ -39,7 +39,7 @@ def test_table_puts_both_runs_side_by_side(tmp_path):
                                                                  "rneg,ss_hot,280,kohm,extracted"]))
     schematic = results.values(write_values(tmp_path / "s.csv", ["rneg,tt,320,kohm,schematic"]))
     lines = results.table({"rneg": RNEG, "duty": DUTY}, extracted, schematic)
-    assert lines[2] == "| rneg | >= 200 | kohm | 280 (ss_hot, extracted) | 80 | 320 (tt, schematic) | 120 |"
+    assert lines[2] == "| rneg | >= 200 | kohm | 280 (ss_hot) | 80 | 320 (tt) | 120 |"
     assert lines[3].startswith("| duty | 40 to 60 | % | none |")
 
 
