@@ -7,13 +7,12 @@ VEN    enx   0     {vdd}
 REN    enx   en    1k
 
 * the reference as used
-XREF   vdd   0     en    irefc epiq_ref
+XREF   vdd   0     en    irefc pgc   pgc   epiq_ref
 VMC    irefc loadc 0
 XLOADC loadc loadc 0     0     sky130_fd_pr__nfet_01v8  w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* its loop with the mirror gate brought out: PDIODE is the diode node,
-* PMIRROR the gates it drives
-XLOOP  vdd   0     en    iref  pdiode pmirror  epiq_ref_loop
+* the reference opened between its diode node and the gates it drives
+XLOOP  vdd   0     en    iref  pdiode pmirror  epiq_ref
 
 * break: closed at DC, open above a micro-hertz
 LBRK   pdiode pmirror 1e12

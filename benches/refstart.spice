@@ -14,7 +14,7 @@ VDD    vdd   0     pwl(0 0 {tramp} {vdd})
 VEN    enx   0     pwl(0 0 {tramp} {vdd} {toff} {vdd} {toff+1n} 0 {ton} 0 {ton+1n} {vdd})
 REN    enx   en    1k
 
-XREF   vdd   0     en    iref  epiq_ref
+XREF   vdd   0     en    iref  pg    pg    epiq_ref
 
 * IREF ammeter into the bias block's input diode
 VMI    iref  load  0

@@ -6,7 +6,7 @@
 
 .subckt epiq VDD VSS EN GM1 GM0 XIN XOUT CLK
 * reference
-XREF   VDD VSS EN IREF                           epiq_ref
+XREF   VDD VSS EN IREF PGREF PGREF               epiq_ref
 * bias mirror
 XBIAS  VDD VSS EN GM1 GM0 IREF XOUT ISQ IRF      epiq_bias
 * Pierce stage

@@ -2,15 +2,9 @@
 * epiq_ref.spice: resistorless Oguey current reference with start-up
 * ------------------------------------------------------------------------------
 
-.subckt epiq_ref VDD VSS EN IREF
-* The mirror gate is a port of the loop so that refloop can open it.
-XLOOP  VDD    VSS     EN     IREF   PG     PG      epiq_ref_loop
-.ends epiq_ref
-
-* ------------------------------------------------------------------------------
-* Loop: PDIODE is the PMOS diode node, PMIRROR the gates it drives
-* ------------------------------------------------------------------------------
-.subckt epiq_ref_loop VDD VSS EN IREF PDIODE PMIRROR
+* PDIODE is the PMOS diode node and PMIRROR the gates it drives. They are two
+* ports so that refloop can open the loop there; every other user joins them.
+.subckt epiq_ref VDD VSS EN IREF PDIODE PMIRROR
 
 * PMOS mirror, self-cascoded units: 256 um2 lower device for sigma(VT) 0.37 mV;
 * the wide upper device holds the lower one's V_SD near 0.1 V, without which
@@ -93,20 +87,36 @@ XM6P   S6O     N6      VSS     VSS  sky130_fd_pr__nfet_01v8  w=1.03 l=20   ad=0.
 * ------------------------------------------------------------------------------
 * The kick is fed from EN, so it is disarmed with EN low and its current is
 * seen at the EN pin. SENSE is charged by a mirror copy once the loop runs and
-* then sits at VDD, which leaves the kick with V_GS = 0.
+* then sits at VDD. It is the start-up's memory: a supply dip pulls it down
+* with VDD, and once the dip has taken the loop current with it, the arm stage
+* finds SENSE low against a small loop current and fires the kick again. A
+* shallower dip leaves SENSE high but also leaves the loop a quarter or more
+* of IREF, from which it recovers alone in under 0.5 ms (refdip, ss, 0 C).
 
-* kick, about 1 uA into NG and a quarter of that into N6: M2 needs both its
+* kick, about 2.4 uA into NG and a quarter of that into N6: M2 needs both its
 * gate and its cascode's gate; the weaker N6 leg limits the overshoot of N6
-XMKG   NG      SENSE   EN      VDD  sky130_fd_pr__pfet_01v8  w=0.42 l=4    ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMK6   N6      SENSE   EN      VDD  sky130_fd_pr__pfet_01v8  w=0.42 l=16   ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMKG   NG      KICKG   EN      VDD  sky130_fd_pr__pfet_01v8  w=0.42 l=4    ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMK6   N6      KICKG   EN      VDD  sky130_fd_pr__pfet_01v8  w=0.42 l=16   ad=0.122 as=0.122 pd=1.42 ps=1.42
 * sensor, mirror copy of about 0.6 IREF: 100 fF to VDD in about 12 us
 XMS    SENSE   PMIRROR VDD     VDD  sky130_fd_pr__pfet_01v8  w=1    l=8    ad=0.29 as=0.29 pd=2.58 ps=2.58
-* Holds SENSE low through a supply ramp against the kick gates' coupling to
-* the n-well. A MOS gate here sits depleted at 0 V and gave too little, so
-* this is a 100 fF MIM capacitor.
+* Holds SENSE low through a supply ramp against gate coupling to the n-well,
+* and keeps the level a dip left. A MOS gate here sits depleted at 0 V and
+* gave too little, so this is a 100 fF MIM capacitor.
 XCS    SENSE   VSS     sky130_fd_pr__cap_mim_m3_1  w=7    l=7
 * off-state leak, pA: a DC path on SENSE, so the zero state is no solution
 XML    SENSE   VSS     VSS     VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=2    ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* Arm stage: ARM rises when the lvt device, driven by VDD - V(SENSE), beats a
+* copy of M1 of about IREF/20. Running, that copy sinks 7 times the lvt
+* device's 0.25 nA leak at ff, 70 C; at ss, 0 C the lvt device wins once a dip
+* has left SENSE 0.5 V below VDD and the loop at a quarter of IREF. A plain
+* inverter on SENSE switches only 0.75 V below VDD at ss, 0 C, which missed
+* dips to 0.8 V.
+XMAP   ARM     SENSE   VDD     VDD  sky130_fd_pr__pfet_01v8_lvt  w=0.84 l=4  ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMAN   ARM     NG      VSS     VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=4    ad=0.122 as=0.122 pd=1.42 ps=1.42
+* kick gate driver, long devices to bound the crowbar current
+XMBP   KICKG   ARM     VDD     VDD  sky130_fd_pr__pfet_01v8  w=0.42 l=4    ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMBN   KICKG   ARM     VSS     VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=4    ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * ------------------------------------------------------------------------------
 * Power-down
@@ -121,4 +131,4 @@ XMPM   PMIRROR EN      VDD     VDD  sky130_fd_pr__pfet_01v8  w=0.42 l=1    ad=0.
 XMNG   NG      ENB     VSS     VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=1    ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMN6   N6      ENB     VSS     VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=1    ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMNS   SENSE   ENB     VSS     VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=1    ad=0.122 as=0.122 pd=1.42 ps=1.42
-.ends epiq_ref_loop
+.ends epiq_ref

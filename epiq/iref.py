@@ -13,16 +13,19 @@ from .waves import read_wrdata
 VDD_LOW = 1.62
 VDD_HIGH = 1.98
 RAMP = 10e-6
-# supply steps: (start of hold, end of hold); IREF is averaged over the last 100 us of each
-HOLDS = {"low": (RAMP, 0.6e-3), "corner": (0.7e-3, 1.2e-3), "high": (1.3e-3, 1.8e-3)}
+# supply steps: (start of hold, end of hold); IREF is averaged over the last 100 us of each.
+# The corner's supply comes first and is held past the start-up's settling
+# tail (about 0.3 to 0.45 ms), which the low step would otherwise read as line
+# sensitivity (0.91 %/V at tt against 0.15 %/V settled).
+HOLDS = {"corner": (RAMP, 1.0e-3), "low": (1.1e-3, 1.6e-3), "high": (1.7e-3, 2.2e-3)}
 AVERAGE = 100e-6
 RUNNING_SHARE = 0.5
 
 
 def supply(vdd):
-    """PWL of the supply: a 10 us ramp to 1.62 V, then the corner's vdd, then 1.98 V."""
-    points = [(0, 0), (RAMP, VDD_LOW), (HOLDS["low"][1], VDD_LOW), (HOLDS["corner"][0], vdd),
-              (HOLDS["corner"][1], vdd), (HOLDS["high"][0], VDD_HIGH), (HOLDS["high"][1], VDD_HIGH)]
+    """PWL of the supply: a 10 us ramp to the corner's vdd, then 1.62 V, then 1.98 V."""
+    points = [(0, 0), (RAMP, vdd), (HOLDS["corner"][1], vdd), (HOLDS["low"][0], VDD_LOW),
+              (HOLDS["low"][1], VDD_LOW), (HOLDS["high"][0], VDD_HIGH), (HOLDS["high"][1], VDD_HIGH)]
     return "pwl(" + " ".join(f"{t:g} {v:g}" for t, v in points) + ")"
 
 
@@ -30,7 +33,7 @@ def write_deck(title, header, netlist, vdd):
     return f"""* {title}
 {deck.includes(header, netlist)}
 {deck.pins(vdd, supply=supply(vdd))}
-XREF     vdd 0 en iref_ref epiq_ref
+XREF     vdd 0 en iref_ref pg pg epiq_ref
 VAMP     iref_ref iref 0
 XBIAS    vdd 0 en gm1 gm0 iref xout isq irf epiq_bias
 XCORE    vdd 0 xin xout irf epiq_pierce
