@@ -16,9 +16,12 @@ AMPLITUDES_MV = (240, 300, 360, 420)
 STOP = 10e-3
 WINDOW = 2e-3
 MAX_STEP = 0.25e-6
-# the free-running pair starts below and above the forced-current figure,
-# which lies a few percent above the transients' steady amplitude
-BRACKET = (0.85, 1.02)
+# The free-running pair starts below and above the forced-current figure,
+# which lies within about 5 % of the transients' steady amplitude; a start
+# that still grows (or decays) is moved on by STRETCH, at most TRIES times.
+BRACKET = (0.85, 1.05)
+STRETCH = 0.08
+TRIES = 3
 
 
 def write_deck(env, current, frequency):
@@ -86,6 +89,22 @@ def free_running(env, folder, amplitude):
     return float(np.mean(amplitudes)), growth_rate(times, amplitudes)
 
 
+def bracket(env, folder, forced):
+    """A free-running start that grows and one that decays, moving each start outwards until it does."""
+    found = []
+    for side, (share, sign) in enumerate(zip(BRACKET, (1, -1))):
+        for attempt in range(TRIES):
+            run = free_running(env, folder / f"free{side}_{attempt}", share * forced)
+            if sign * run[1] > 0:
+                found.append(run)
+                break
+            share -= sign * STRETCH
+        else:
+            raise MeasureError(f"no start {'below' if sign > 0 else 'above'} the steady amplitude in {TRIES} tries, "
+                               f"the last at {1e3 * run[0]:.1f} mV with growth {run[1]:.3g} /s")
+    return found
+
+
 def main():
     try:
         env = ngspice.environment()
@@ -105,7 +124,7 @@ def main():
         print(f"a_forced_mv = {1e3 * forced:.5g}")
 
         # the free-running pair, one started below and one above
-        pair = [free_running(env, folder / f"free{index}", share * forced) for index, share in enumerate(BRACKET)]
+        pair = bracket(env, folder, forced)
         for name, (amplitude, growth) in zip(("below", "above"), pair):
             print(f"a_{name}_mv = {1e3 * amplitude:.5g}")
             print(f"growth_{name}_per_s = {growth:.5g}")

@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 import signals
-from epiq import iref, osc, rneg, wake
+from epiq import iref, osc, preset, rneg, wake
 from epiq.measure import MeasureError, operating_point_faults
 from epiq.waves import WaveError, read_wrdata
 
@@ -180,3 +180,24 @@ def test_wake_of_an_unbiased_stage_fails(tmp_path):
     write_wake(tmp_path, 0.2e-3, 0.2e-3, final=0.01)
     with pytest.raises(MeasureError, match="not biased"):
         wake.figures(tmp_path)
+
+
+# ---- preset ------------------------------------------------------------------
+
+@pytest.mark.parametrize("below, above, steady", [((0.24, 1.2), (0.30, -0.6), 0.28), ((0.25, 0.5), (0.27, -1.5), 0.255)])
+def test_preset_zero_growth_between_a_growing_and_a_decaying_start(below, above, steady):
+    assert preset.zero_growth(below, above) == pytest.approx(steady)
+
+
+@pytest.mark.parametrize("below, above", [((0.24, 1.2), (0.30, 0.3)), ((0.24, -0.2), (0.30, -0.6)),
+                                          ((0.30, -0.6), (0.24, 1.2))])
+def test_preset_refuses_a_pair_that_does_not_bracket(below, above):
+    with pytest.raises(MeasureError, match="not a bracket"):
+        preset.zero_growth(below, above)
+
+
+def test_preset_steady_amplitude_where_rneg_meets_rm():
+    points = [(0.233, 94e3), (0.296, 65.7e3), (0.358, 48e3)]
+    assert preset.steady(points[::-1], 70e3) == pytest.approx(0.233 + 24 / 28.3 * 0.063, rel=1e-3)
+    with pytest.raises(MeasureError, match="does not cross"):
+        preset.steady(points, 30e3)
