@@ -5,6 +5,8 @@ import csv
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from . import deck, ngspice, report
 from .measure import (MeasureError, clock, crossings, envelope, fitted_period, growth_rate, mean_between,
                       operating_point_faults)
@@ -72,13 +74,14 @@ def figures(data, vdd):
 def swing(t, data, first, last):
     """XIN's own frequency and both pins' extremes over the clock window.
 
-    XIN's frequency is fitted through its rising crossings of its mean, each
-    interpolated, to compare with the clock's and with the crystal's pulling.
+    XIN's frequency is fitted through its rising and its falling crossings of
+    its mean, each interpolated. A drifting mean moves the two sets of
+    crossings apart at equal and opposite rates, so their mean period holds.
     """
     inside = (t >= first) & (t <= last)
-    xin = data["xin"][inside]
-    values = {"f_xin_khz": 1e-3 / fitted_period(crossings(t[inside], xin, mean_between(t, data["xin"], first, last),
-                                                                     "rise"))}
+    level = mean_between(t, data["xin"], first, last)
+    periods = [fitted_period(crossings(t[inside], data["xin"][inside], level, edge)) for edge in ("rise", "fall")]
+    values = {"f_xin_khz": 1e-3 / np.mean(periods)}
     for name in ("xin", "xout"):
         values[f"{name}_min_mv"] = 1e3 * float(data[name][inside].min())
         values[f"{name}_max_mv"] = 1e3 * float(data[name][inside].max())

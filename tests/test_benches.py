@@ -105,6 +105,13 @@ def test_osc_gives_clock_figures_for_a_growing_envelope():
     assert values["xout_triode_pct"] == 0
 
 
+def test_osc_xin_frequency_holds_under_a_drifting_mean():
+    data = oscillator(rate=3.0)
+    data["xin"] = data["xin"] + 5.0 * data["scale"]
+    values, verdict = osc.figures(data, VDD)
+    assert verdict == "" and values["f_xin_khz"] == pytest.approx(32.768, rel=2e-6)
+
+
 def test_osc_triode_share_of_a_clipped_xout():
     """XOUT = 0.3 + 0.35 sin is below 50 mV while sin < -0.25/0.35: 1/2 - asin(0.25/0.35)/pi of each period."""
     t = signals.clock_time(4e-3, 0.48)
