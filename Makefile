@@ -32,10 +32,17 @@ sim: $(VENV) tools
 	esac; \
 	set -x; signoff sim $(CONFIG) osc --corner $$corner $(if $(TEMP),--at temp=$(TEMP))
 
-rneg: $(VENV) tools
+# |Rneg| at each corner, marked by the views its netlist held: drawn blocks
+# extracted, the others schematic
+rneg: $(VENV) tools layout
 	@mkdir -p build; for corner in $(CORNERS); do \
-	  signoff sim $(CONFIG) rneg --corner $$corner > build/rneg.$$corner.log 2>&1 || { cat build/rneg.$$corner.log; exit 1; }; \
-	  grep -E "^row rneg" build/rneg.$$corner.log || { cat build/rneg.$$corner.log; exit 1; }; \
+	  out=build/rneg/$$corner; \
+	  signoff sim $(CONFIG) rneg --corner $$corner --out $$out > $$out.log 2>&1 || { cat $$out.log; exit 1; }; \
+	  value=$$(grep -o "rneg_kohm=[-0-9.e+]*" $$out.log | cut -d= -f2); \
+	  [ -n "$$value" ] || { cat $$out.log; echo "rneg: no figure at $$corner"; exit 1; }; \
+	  drawn=$$(cd $$out/netlists && ls epiq_*.spice | grep -v schematic | sed 's/.spice//' | paste -sd' '); \
+	  plain=$$(cd $$out/netlists && ls epiq_*.schematic.spice | sed 's/.schematic.spice//' | paste -sd' '); \
+	  echo "rneg $$corner = $$value kohm (extracted: $${drawn:-none}; schematic: $${plain:-none})"; \
 	done
 
 # any bench at the four corners, e.g. make bench NAME=wake
