@@ -29,7 +29,12 @@ XSQ      vdd    0      en     xin   isq   clk   epiq_squarer
 XLOAD    clk    0      0      vdd   vdd   clkb  sky130_fd_sc_hd__inv_2
 CLOAD    clk    0      20f
 
+* ready count full, so that CLK shows every turn of the first stage; empty, it
+* would hold CLK low for the first cycles and hide the chatter looked for here
+.ic v(xsq.cb)={vdd} v(xsq.cr)={vdd}
+
 .control
+set num_threads=1
 tran 5n 200u 0 20n
 let vh    = v(vdd)[0]/2
 let last  = length(time)-1

@@ -29,10 +29,11 @@ C0       XIN   XOUT  {c0}
 * PRESET is a step source in series with Cm: Cm charges to VPRESET at the
 * operating point, and the source drops to zero at t = 0, so the crystal starts
 * ringing with a motional current amplitude of VPRESET*2*pi*f*Cm and no kick
-* at either pin.
+* at either pin. The drop takes 1 us, 3 % of a period: a 1 ns drop of the
+* kilovolt step stopped one mismatch sample on a time step too small.
 .subckt xtal_motional A B vpreset=0 f=32768 rm=70k cm=3f
 RM       A     m1    {rm}
 LM       m1    m2    {1/(39.47841760435743*f*f*cm)}
 CM       m2    m3    {cm}
-VPRESET  m3    B     pwl(0 {vpreset} 1n 0)
+VPRESET  m3    B     pwl(0 {vpreset} 1u 0)
 .ends xtal_motional

@@ -40,14 +40,23 @@ XMRN  REP   REP   VSS   VSS   sky130_fd_pr__nfet_01v8  w=2    l=2    nf=1 ad=0.5
 * ------------------------------------------------------------------------------
 * input coupling and bias
 * ------------------------------------------------------------------------------
-* 0.51 pF; in series with the input node it adds about 40 fF to XIN
-XCC   XIN   IN    sky130_fd_pr__cap_mim_m3_1  w=16 l=16
-* pseudo-resistor: diode-connected pair, each well on its own terminal, so the
-* I-V is odd and a symmetric sine leaves the mean of IN on REP. Its resistance
-* at zero bias is set by leakage: about 6 GOhm at tt, 55 MOhm at ff 70 C and
-* 0.6 TOhm at ss 0 C, where IN takes about 0.3 s to follow a step of REP.
-XMRA  REP   REP   IN    IN    sky130_fd_pr__pfet_01v8  w=1    l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMRB  IN    IN    REP   REP   sky130_fd_pr__pfet_01v8  w=1    l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 0.51 pF, top plate on IN so that the bottom plate's substrate load sits on XIN
+XCC   IN    XIN   sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+* IN is biased by a unity-gain follower of REP whose tail current bounds its
+* time constant at every corner. Its output current saturates at +-ITAIL, an
+* odd function of IN - REP, so a symmetric swing leaves the mean of IN on REP.
+* With a swing A it settles as pi*A*C_IN/(2*ITAIL), about 0.17 ms at 0.27 V.
+* tail: four PB units in series, ITAIL = 1.4 nA at tt
+XMF1  TF1   PB    VDD   VDD   sky130_fd_pr__pfet_01v8  w=1    l=4    nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMF2  TF2   PB    TF1   VDD   sky130_fd_pr__pfet_01v8  w=1    l=4    nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMF3  TF3   PB    TF2   VDD   sky130_fd_pr__pfet_01v8  w=1    l=4    nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMF4  TAIL  PB    TF3   VDD   sky130_fd_pr__pfet_01v8  w=1    l=4    nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* pair, wells on the tail; 4 um2 each for sigma(VT) 3 mV
+XMFA  FD    REP   TAIL  TAIL  sky130_fd_pr__pfet_01v8  w=2    l=2    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMFB  IN    IN    TAIL  TAIL  sky130_fd_pr__pfet_01v8  w=2    l=2    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* mirror; L = 8 um keeps its ratio while IN swings 0.1 to 0.8 V
+XMFD  FD    FD    VSS   VSS   sky130_fd_pr__nfet_01v8  w=2    l=8    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMFO  IN    FD    VSS   VSS   sky130_fd_pr__nfet_01v8  w=2    l=8    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ------------------------------------------------------------------------------
 * first stage: NMOS common source, starved PMOS load
@@ -87,6 +96,8 @@ XM3P  OUT3  OUT2  P3    VDD   sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 nf=1 ad=0.2
 XM3N  OUT3  OUT2  N3    VSS   sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * 4 units, about 65 nA
 XM3NS N3    ISQ   VSS   VSS   sky130_fd_pr__nfet_01v8  w=4    l=4    nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* held low in power-down, as OUT2 high gives it
+XM3OFF OUT3 ENB   VSS   VSS   sky130_fd_pr__nfet_01v8  w=0.42 l=0.5  nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * ------------------------------------------------------------------------------
 * regenerative stage: starved Schmitt, 2 to 3 uA while switching
@@ -102,13 +113,101 @@ XM4N1 NM    OUT3  N4    VSS   sky130_fd_pr__nfet_01v8  w=0.84 l=0.3  nf=1 ad=0.2
 XM4NF VDD   OUT4  NM    VSS   sky130_fd_pr__nfet_01v8  w=0.42 l=0.5  nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * about 3 uA at tt; folded in 4 fingers to halve the drain junction
 XM4NS N4    ISQ   VSS   VSS   sky130_fd_pr__nfet_01v8  w=48   l=0.15 nf=4 ad=6.96 as=6.96 pd=49.16 ps=49.16
+* held high in power-down, the state that holds CLK low
+XM4OFF OUT4 EN    VDD   VDD   sky130_fd_pr__pfet_01v8  w=0.42 l=0.5  nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * ------------------------------------------------------------------------------
-* output NOR, CLK low in power-down
+* ready count: CLK stays low for the first cycles after EN
+* ------------------------------------------------------------------------------
+* Every cycle of the regenerative stage moves CS's charge into CB, and a
+* bleed of ITAIL/8 drains it. CB holds 6 times CS, so the Schmitt on CB turns
+* after 5 to 10 cycles, once the bias and IN have settled; CB then rests near
+* VDD - 0.15 V. A clock that stops lets CB drain, and the count starts again.
+* The Schmitt's output reaches CR only while OUT4 is high and CLK is held low,
+* so CLK first rises on a whole phase, and a Schmitt that turns late or slowly
+* near its threshold cannot cut a phase short. CK switches near 1 V and the
+* NOR near 0.6 V, so on a slow OUT4 edge the sampling gate opens after the NOR
+* holds CLK low and shuts before it lets go.
+* CK, the complement of OUT4, and OUT4D
+XMKP  CK    OUT4  VDD   VDD   sky130_fd_pr__pfet_01v8  w=0.84 l=0.5  nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMKN  CK    OUT4  VSS   VSS   sky130_fd_pr__nfet_01v8  w=0.42 l=1    nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMDP  OUT4D CK    VDD   VDD   sky130_fd_pr__pfet_01v8  w=0.42 l=0.5  nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMDN  OUT4D CK    VSS   VSS   sky130_fd_pr__nfet_01v8  w=0.42 l=0.5  nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* CS charged to VDD while OUT4D is low, once the transfer gate is off
+XMPC  CS    OUT4D VDD   VDD   sky130_fd_pr__pfet_01v8  w=0.42 l=0.5  nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* shared with CB while OUT4 is high
+XMTN  CS    OUT4D CB    VSS   sky130_fd_pr__nfet_01v8  w=0.42 l=0.5  nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMTP  CS    CK    CB    VDD   sky130_fd_pr__pfet_01v8  w=0.42 l=0.5  nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* 34 fF and 206 fF
+XCS   CS    VSS   sky130_fd_pr__cap_mim_m3_1 w=4  l=4
+XCB   CB    VSS   sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* bleed: four of the follower's diode units in series, ITAIL/8 = 175 pA
+XMBL1 BL1   FD    VSS   VSS   sky130_fd_pr__nfet_01v8  w=2    l=8    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMBL2 BL2   FD    BL1   VSS   sky130_fd_pr__nfet_01v8  w=2    l=8    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMBL3 BL3   FD    BL2   VSS   sky130_fd_pr__nfet_01v8  w=2    l=8    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMBL4 CB    FD    BL3   VSS   sky130_fd_pr__nfet_01v8  w=2    l=8    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* emptied in power-down
+XMCR  CB    ENB   VSS   VSS   sky130_fd_pr__nfet_01v8  w=0.42 l=0.5  nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* Schmitt on CB, RDB low once CB is full; L = 1 um limits its current while CB
+* passes mid-rail during the count
+XMSP1 SP    CB    VDD   VDD   sky130_fd_pr__pfet_01v8  w=0.42 l=1    nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMSP2 RDB   CB    SP    VDD   sky130_fd_pr__pfet_01v8  w=0.42 l=1    nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMSN2 RDB   CB    SN    VSS   sky130_fd_pr__nfet_01v8  w=0.42 l=1    nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMSN1 SN    CB    VSS   VSS   sky130_fd_pr__nfet_01v8  w=0.42 l=1    nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMSPF VSS   RDB   SP    VDD   sky130_fd_pr__pfet_01v8  w=0.42 l=1    nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMSNF VDD   RDB   SN    VSS   sky130_fd_pr__nfet_01v8  w=0.42 l=1    nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* sampled while OUT4 is high
+XMYP  RDY   RDB   VDD   VDD   sky130_fd_pr__pfet_01v8  w=0.42 l=0.5  nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMYN  RDY   RDB   VSS   VSS   sky130_fd_pr__nfet_01v8  w=0.42 l=0.5  nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMSTN CR    OUT4D RDY   VSS   sky130_fd_pr__nfet_01v8  w=0.42 l=0.5  nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMSTP CR    CK    RDY   VDD   sky130_fd_pr__pfet_01v8  w=0.42 l=0.5  nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* 20 fF: the bleed moves it about 50 mV in a half period
+XCR   CR    VSS   sky130_fd_pr__cap_mim_m3_1 w=3  l=3
+* bleed, about 70 pA from the follower's diode, so that with OUT4 at rest
+* leakage cannot lift CR to ready
+XMCB  CR    FD    VSS   VSS   sky130_fd_pr__nfet_01v8  w=0.42 l=16   nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* CLK held low while NR is high
+XMNP  NR    CR    VDD   VDD   sky130_fd_pr__pfet_01v8  w=0.42 l=0.5  nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMNN  NR    CR    VSS   VSS   sky130_fd_pr__nfet_01v8  w=0.42 l=0.5  nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* ------------------------------------------------------------------------------
+* output NOR, CLK low in power-down and until ready
 * ------------------------------------------------------------------------------
 * sized for inv_2 plus 20 fF in about 1 ns
-XMO1  PO    ENB   VDD   VDD   sky130_fd_pr__pfet_01v8  w=1    l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMO1  PO    NR    VDD   VDD   sky130_fd_pr__pfet_01v8  w=1    l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMO2  CLK   OUT4  PO    VDD   sky130_fd_pr__pfet_01v8  w=1    l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMO3  CLK   OUT4  VSS   VSS   sky130_fd_pr__nfet_01v8  w=0.5  l=0.15 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
-XMO4  CLK   ENB   VSS   VSS   sky130_fd_pr__nfet_01v8  w=0.5  l=0.15 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XMO4  CLK   NR    VSS   VSS   sky130_fd_pr__nfet_01v8  w=0.5  l=0.15 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
+
+* ------------------------------------------------------------------------------
+* estimated wire loads
+* ------------------------------------------------------------------------------
+* Route length on a floorplan of about 50 x 40 um times 0.1 fF/um: metal1 at
+* its 0.14 um minimum width has 0.085 fF/um to substrate in the kit's
+* extraction rules (25.8 aF/um2 area, 40.6 aF/um each edge), plus a share of
+* its neighbours. XIN also carries Cc's bottom plate, 3.3 fF of metal3 to
+* substrate (12.4 aF/um2). Series stacks share diffusion and get no wire.
+CWXIN   XIN   VSS   4.3f
+CWIN    IN    VSS   2f
+CWREP   REP   VSS   2f
+CWPB    PB    VSS   8f
+CWISQ   ISQ   VSS   3f
+CWEN    EN    VSS   4f
+CWENB   ENB   VSS   5f
+CWTAIL  TAIL  VSS   1f
+CWFD    FD    VSS   1f
+CWOUT1  OUT1  VSS   1.5f
+CWOUT2  OUT2  VSS   1.5f
+CWOUT3  OUT3  VSS   1.5f
+CWOUT4  OUT4  VSS   4f
+CWCK    CK    VSS   2f
+CWOUT4D OUT4D VSS   2f
+CWCS    CS    VSS   0.5f
+CWCB    CB    VSS   1.5f
+CWRDB   RDB   VSS   1f
+CWRDY   RDY   VSS   1f
+CWCR    CR    VSS   1f
+CWNR    NR    VSS   1.5f
+CWCLK   CLK   VSS   1f
 .ends epiq_squarer

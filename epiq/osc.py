@@ -21,6 +21,7 @@ CLOCK_FROM = 2e-3
 # (32.76623 against 32.77323 kHz at 0.05 us); at 0.05 us it is about 9 ppm.
 MAX_STEP = 0.05e-6
 TRIODE = 50e-3
+WAVES = ["xin", "xout", "clk", "vdd", "in", "rep"]
 
 
 def steady_amplitude(corner, table=PRESETS):
@@ -41,14 +42,14 @@ def write_deck(env, vpreset):
 XDUT     vdd 0 en gm1 gm0 xin xout clk epiq
 XBOARD   xin xout vpad 0 xtal_board
 XXTAL    xin xout xtal_motional vpreset={vpreset:.6g}
-.save v(xin) v(xout) v(clk) i(vdd)
+.save v(xin) v(xout) v(clk) i(vdd) v(xdut.xsq.in) v(xdut.xsq.rep)
 .control
 set wr_singlescale
 set wr_vecnames
 op
 wrdata osc_op.txt v(xin) v(xout)
 tran 0.1u {STOP:g} 0 {MAX_STEP:g}
-wrdata osc.txt v(xin) v(xout) v(clk) i(vdd)
+wrdata osc.txt v(xin) v(xout) v(clk) i(vdd) v(xdut.xsq.in) v(xdut.xsq.rep)
 .endc
 .end
 """
@@ -68,6 +69,8 @@ def figures(data, vdd):
     values |= {"f_clk_khz": found["f_hz"] / 1e3, "duty_pct": 100 * found["duty"],
                "idd_na": -1e9 * mean_between(t, data["vdd"], rises[0], rises[-1])}
     values |= swing(t, data, rises[0], rises[-1])
+    # the squarer's input against its replica, while duty is read (a schematic node)
+    values["in_offset_mv"] = 1e3 * mean_between(t, data["in"] - data["rep"], rises[0], rises[-1])
     return values, ""
 
 
@@ -100,7 +103,7 @@ def measure():
     faults = operating_point_faults(float(op["xin"][-1]), float(op["xout"][-1]))
     if faults:
         raise MeasureError("refused operating point: " + "; ".join(faults))
-    values, verdict = figures(read_wrdata(folder / "osc.txt", ["xin", "xout", "clk", "vdd"]), float(env["SIGNOFF_VDD"]))
+    values, verdict = figures(read_wrdata(folder / "osc.txt", WAVES), float(env["SIGNOFF_VDD"]))
     if verdict:
         print(f"osc: {verdict}")
     return values | {"a_preset_mv": 1e3 * preset}

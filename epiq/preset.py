@@ -84,7 +84,7 @@ def free_running(env, folder, amplitude):
     """Mean XIN amplitude and envelope growth of the whole IP started at amplitude."""
     folder.mkdir(exist_ok=True)
     ngspice.run(osc.write_deck(env, deck.preset_volts(amplitude)), folder, "osc")
-    data = read_wrdata(folder / "osc.txt", ["xin", "xout", "clk", "vdd"])
+    data = read_wrdata(folder / "osc.txt", osc.WAVES)
     times, amplitudes = envelope(data["scale"], data["xin"], start=osc.SETTLE)
     return float(np.mean(amplitudes)), growth_rate(times, amplitudes)
 

@@ -86,7 +86,8 @@ def test_rneg_post_without_ac_data_fails(tmp_path):
 def oscillator(rate, stop=4e-3, duty=0.48, idd=520e-9):
     t = signals.clock_time(stop, duty)
     return {"scale": t, "xin": signals.sine(t, 0.12, rate=rate), "xout": signals.sine(t, 0.3, rate=rate, phase=3.44),
-            "clk": signals.square(t, VDD, duty),
+            "clk": signals.square(t, VDD, duty), "in": signals.sine(t, 0.12, rate=rate, mean=0.424),
+            "rep": np.full(t.shape, 0.42),
             "vdd": -idd * (1 + 0.5 * np.cos(2 * np.pi * signals.F_XTAL * t))}
 
 
@@ -103,6 +104,7 @@ def test_osc_gives_clock_figures_for_a_growing_envelope():
     assert values["xout_min_mv"] == pytest.approx(400 - 300 * np.exp(0.012), abs=1.0)
     # never below 50 mV here
     assert values["xout_triode_pct"] == 0
+    assert values["in_offset_mv"] == pytest.approx(4.0, abs=0.05)
 
 
 def test_osc_xin_frequency_holds_under_a_drifting_mean():

@@ -39,40 +39,38 @@ The top subcircuit `epiq` (cells/epiq.spice) has the following pins.
 
 The four blocks are one subcircuit a file in cells/: epiq_ref (the reference),
 epiq_bias (the mirror), epiq_pierce (the Pierce stage and its pseudo-resistor) and
-epiq_squarer. Benches are plain ngspice decks in benches/, except iref, osc and preset,
-whose commands are in the Python package epiq/ with the post scripts of rneg and wake.
+epiq_squarer. The reference's loop is brought out as two ports (PDIODE, PMIRROR),
+which the top level joins, so that its loop margin is measured on the drawn cell.
+EN_TIMING
+
+The reference and the Pierce stage are drawn, each by one Magic script in layout/,
+and every sign-off run simulates them extracted (capacitance only). The mirror and
+the squarer are still schematics with estimated wire loads. Benches are plain ngspice
+decks in benches/, except iref, osc and preset, whose commands are in the Python
+package epiq/ with the post scripts of rneg, wake and entoggle. The bench crystal is
+defined once, in benches/xtal.spice, and the Python benches read it from there.
 
 ## 3. Results
 
 The following table gives every row of the locked sign-off limits with its worst
-figure over the corners it is judged at. Every figure is a schematic figure: no block
-is drawn yet. All come from one run of `signoff run signoff/epiq.toml` on 2026-12-25
-at the four locked corners (tt 1.8 V 27 C; ss_cold ss 1.62 V 0 C; ss_hot ss 1.62 V
-70 C; ff_hot ff 1.98 V 70 C), with 30 fixed-seed mismatch samples at tt for
-iref_mismatch.
+figure over the corners it is judged at, and its margin to the limit. The first pair
+of columns comes from `signoff run signoff/epiq.toml` on RUN_DATE (epiq_ref and
+epiq_pierce extracted), the second from `signoff sim signoff/epiq.toml iref refstart
+refloop rneg osc --schematic` on the same tree. Both ran at the four locked corners
+(tt 1.8 V 27 C; ss_cold ss 1.62 V 0 C; ss_hot ss 1.62 V 70 C; ff_hot ff 1.98 V 70 C),
+with 30 fixed-seed mismatch samples at tt for iref_mismatch. The table is printed by
+`make results` (epiq/results.py) from the two runs' values.
 
-| row | limit | figure (worst) | where | view | status |
-|---|---|---|---|---|---|
-| rneg | >= 200 kOhm | 296.5 kOhm (296.5 to 342.7) | ss_hot | schematic | met; the specification asks for it extracted |
-| iref_corners | -30 to +30 % | +12.9 % (-10.1 to +12.9) | ff_hot | schematic | met |
-| iref_mismatch | -30 to +30 % | -6.1 % (-6.1 to +5.4, 30 samples) | tt | schematic | met |
-| ref_startup_supply | < 1000 us | 283 us (228 to 283) | tt | schematic | met |
-| ref_startup_enable | < 1000 us | 298 us (275 to 298) | ss_cold | schematic | met |
-| ref_startup_off | <= 1 % | 7.2e-7 % | ff_hot | schematic | met |
-| ref_loop | >= 1 dB | 3.01 dB (3.01 to 3.22) | ss_cold | schematic | met |
-| idd | <= 750 nA | 516 nA | tt | schematic | met; the specification asks for it with the core extracted |
-| duty | 40 to 60 % | 54.0 % (48.9 to 54.0) | ss_cold | schematic | met |
-| osc_tt | 32.735 to 32.801 kHz | 32.7705 kHz | tt | schematic | met |
-| osc | 32.735 to 32.801 kHz | 32.7589 kHz (32.7589 to 32.7705) | ss_cold | schematic | met |
-| startup | < 2.5 s | none | | model | pending: the model is not built yet |
-| model_rneg | <= 15 % | none | | model | pending: the model is not built yet |
-| jitter (stretch) | < 5 ns rms | none | | model | pending: the model is not built yet |
-| line_sens (stretch) | < 5 %/V | 0.35 %/V (0.04 to 0.35) | ss_hot | schematic | met |
+RESULTS_TABLE
 
-The osc bench starts the crystal at 85 % of the steady XIN amplitude that `make
-preset` found on the transistors (285 to 293 mV over the corners) and prints the clock
-only after the XIN envelope has grown: by 0.85 /s at tt and 1.57 to 1.86 /s at the
-other corners, against the crystal's own decay of -4.45 /s.
+The sign-off command labels a row "on the schematic" while any block of its bench has
+no layout. Every whole-IP bench holds epiq_bias and epiq_squarer, which are not drawn,
+so the rows print that label although epiq_ref and epiq_pierce are extracted in them;
+`make rneg` names the view of each block. The rows startup and model_rneg and the
+stretch row jitter are figures of the model, which is not built yet, and stand in
+signoff/pending.
+
+OSC_NOTE
 
 ## 4. Commands
 
@@ -80,25 +78,36 @@ Two commands set up a fresh machine; the second is what CI runs.
 
 | command | what it does |
 |---|---|
-| `make rneg` | prints \|Rneg\| at 32.768 kHz at each corner, each figure marked schematic or extracted |
-| `make test` | runs the pytest cases, then `signoff run` on every configuration in signoff/, then prints signoff/pending |
+| `make rneg` | prints \|Rneg\| at 32.768 kHz at each corner, with the view (extracted or schematic) of each block in its netlist |
+| `make test` | runs the pytest cases, builds the layouts, runs `signoff run` on every configuration in signoff/, then prints signoff/pending |
 
 Each target installs the Python packages that it needs (requirements.txt: numpy,
-scipy, pytest, matplotlib) into .venv. Further targets are `make sim CORNER=ss
-TEMP=70` (the osc bench at a process corner and temperature), `make mc` (the 30-sample
-mismatch run of the reference), `make bench NAME=wake` (any bench at the four corners;
-wake, quiet and sqduty are the project's own benches that no locked row reads), `make
-preset` (the steady amplitudes that the osc bench starts below) and `make dead-pierce`
-(the osc bench on a copy whose Pierce stage has no gain). `make layout`, `make model`
-and `make datasheet` are not built yet and fail with that message.
+scipy, pytest, matplotlib) into .venv. The further targets are listed below.
+
+| target | what it does |
+|---|---|
+| `make sim CORNER=ss TEMP=70` | the osc bench at a process corner and temperature |
+| `make layout` | builds build/layout/epiq_ref.gds and epiq_pierce.gds from their scripts, and their plots in docs/plots/ |
+| `make mc` | 30 fixed-seed mismatch samples at tt of iref, refstart, refloop, refdip, rneg and osc |
+| `make crossings NAME=BENCH` | one bench at the nine crossings of runs/crossings.toml, outside CI |
+| `make results` | the results table above, from the last `make signoff` and a schematic run |
+| `make bench NAME=BENCH` | any bench at the four corners; refdip, entoggle, wake, quiet and sqduty are benches that no locked row reads |
+| `make preset` | the steady XIN amplitudes that the osc bench starts below, from free-running transients (benches/osc_preset.csv) |
+| `make dead-pierce` | the osc bench on a copy whose Pierce stage has no gain; it must give no clock figure |
+
+`make model` and `make datasheet` are not built yet and fail with that message.
 
 The project needs the sign-off command `signoff`, which is installed on the machine,
-together with ngspice 45 and the SKY130 kit under `$PDK_ROOT`. Its last line is the
-verdict, and only SIGNOFF PASS is signed off. Items that are not met or not built
-yet are listed in signoff/pending, which `make test` prints.
+together with ngspice 45, Magic and KLayout, and the SKY130 kit under `$PDK_ROOT`. Its
+last line is the verdict, and only SIGNOFF PASS is signed off. The whole
+configuration ends SIGNOFF OPEN while the model rows are open; the two drawn blocks'
+own configurations (signoff/epiq_ref.toml, signoff/epiq_pierce.toml) check DRC, LVS
+and one row on the block alone. Items that are not met or not built yet are listed
+in signoff/pending, which `make test` prints.
 
 ## 5. Documents
 
 - docs/design-notes.md: each design failure met, with its cause and fix.
-- docs/porting.md: the changes from the textbook Oguey source for SKY130.
-- docs/review.md: the design review's findings and the test or run that covers each.
+- docs/porting.md: the changes from the textbook Oguey source for SKY130, and the reference's layout.
+- docs/review.md: the design reviews' findings and the test or run that covers each, the mismatch run and the crossings.
+- docs/plots/: the two layouts, made by `make layout`.

@@ -68,6 +68,22 @@ come from `signoff extract` and `signoff run signoff/epiq_pierce.toml`.
 | hysteresis centred at -2.7 mV | a replica at the geometric mean (2.5 units) | 2.33 units (2 units plus 3 in series): within 0.5 mV at tt and ss |
 | a 5 ns edge read as 19 ns | a 20 ns maximum step in sqduty | 2 ns maximum step (about 70 s a corner) |
 
+The repairs of the second review (R8, R9) met the following failures. Their figures
+come from `signoff sim signoff/epiq.toml BENCH --corner CORNER` with the reference
+and the Pierce stage extracted.
+
+| case | cause | fix |
+|---|---|---|
+| CLK rose about 1 ns after EN and a short low pulse followed (R8) | OUT3 and OUT4 floated in power-down, the output NOR was gated by ENB alone, and the XIN bias step after EN reached IN through Cc | power-down holds OUT3 low and OUT4 high, and a ready count gates the NOR: each cycle moves the charge of CS (34 fF) into CB (206 fF) against a bleed, a Schmitt on CB turns after 5 to 10 cycles, and its output is sampled onto CR (20 fF) only while OUT4 is high |
+| a ready latch flipped in simulation at a 0.25 us step, giving 0.1 to 0.6 us runts (tt), gone at 20 ns | bistable nodes of 1 to 2 fF, whose flip moves less charge than the simulator's error check sees | no latch: the ready level is sampled onto the 20 fF CR with a bleed |
+| the middle nodes of a stacked keeper solved at 3.4 V | nodes floating between two off devices | removed with the latch |
+| a 0.6 us runt: the sampling gate opened on a slow OUT4 edge before the NOR held CLK low | the sampling gate and the NOR switched at the same OUT4 level | the CK inverter switches near 1 V and the NOR near 0.6 V |
+| a 0.47 us runt: the Schmitt turned while OUT4 was low | CB was left just under the threshold, with the Schmitt near its fold | the Schmitt's output is sampled only while OUT4 is high |
+| extra charge pushed into CB as OUT4 fell | the precharge switch and the transfer gate were briefly on together | the precharge is gated from the delayed OUT4D |
+| the osc bench read duty at ss_cold while IN still moved (R9) | the diode-connected pseudo-resistor on IN spans 55 MOhm to 0.6 TOhm over the corners | a unity-gain follower of REP with a 1.4 nA tail drives IN: its saturated output current bounds the time constant and is odd in IN - REP, so IN settles within 519 to 732 us after a 100 mV step of XIN's mean (sqduty) and the duty at ss_cold reads 48.8 %, not 54.0 % |
+| IN's mean sat 3.5 mV above REP (tt) | first, the follower's mirror ratio drifted as IN swung 0.1 to 0.8 V (L = 4 um); then PB is kicked by -17 and +8 mV at each CLK edge by the starving devices, which moves the tail current near the crossings | mirror L = 8 um; the second cause is not mended and is worth about 0.4 % of duty (+2.9 to +4.9 mV over the corners and crossings, sqduty) |
+| entoggle stopped on a time step too small at XOUT at EN edges (sf_cold, ff_hot, ff_hot_rc_high, fs_cold) | only with the drawn reference and Pierce stage extracted; the all-schematic run passes | entoggle only: 10 ns EN edges, Gear integration and rshunt = 1e13 |
+
 ## 4. Benches
 
 | case | cause | fix |
@@ -79,21 +95,25 @@ come from `signoff extract` and `signoff run signoff/epiq_pierce.toml`.
 
 ## 5. Targets of the plan still missed
 
-Every locked limit is met on the schematic (Epiq, section Results). The plan's own
-targets, which leave margin for the drawn core, are missed in these places.
+Every locked transistor limit is met with the reference and the Pierce stage extracted
+(Epiq, section Results). The plan's own targets, which leave margin, are missed in
+these places. Unless the line says otherwise, the figures come from `signoff sim
+signoff/epiq.toml BENCH --corner CORNER` on the repaired design with the core
+extracted.
 
 | target | figure | run | note |
 |---|---|---|---|
-| steady XIN amplitude 100 to 200 mV | 285 to 293 mV | `make preset`, four corners | the large-signal \|Rneg\| falls roughly as 1/A, which points to the starved current, not Mn's triode region, as what sets the amplitude; from the 0.48 V bias less the swing, XOUT's trough is estimated near 0.19 V at tt, not measured; an earlier run of the same bench over 79 to 197 mV gave 241, 188, 151 and 125 kOhm at tt |
-| duty 50 +- 3 % | 54.0 % at ss_cold | osc bench | the squarer alone gives 48.5 to 49.2 % at ss_cold with a sine input (sqduty), so the difference comes from the Pierce waveform or the real ISQ; not yet traced |
-| regenerative edges <= 10 ns | 12.5 ns fall at ss_cold | sqduty | the Schmitt's short-channel limiter loses current at low drain voltage and its drain junction adds capacitance, leaving a slow tail below 0.4 V |
-| squarer static about 4 IREF | 149 nA at ff_hot | sqduty | mostly switching current of the stronger starved stages, plus the clamp |
-| squarer input noise <= 70 uV rms | about 200 uV rms at tt | .noise of the first stage at its threshold, plain ngspice | by sqrt(2) v_n / (2 pi f A) this is a period jitter of about 11 ns at 120 mV and 4.7 ns at the measured 290 mV amplitude, against the stretch row's 5 ns; the model will give the row's figure |
-| reference start-up <= 200 us at ss_cold | 234 us (supply), 298 us (EN) | refstart | the slow node is N6, about 5 pF of M6 and M7 gate, made slower by a loop gain of 0.7 |
+| steady XIN amplitude 100 to 200 mV | 270.6 (ss_cold) to 299.8 mV (ff_hot) | `make preset`, four corners | drain-limited as R2 says: XOUT's trough reaches 5.2 mV at tt and -0.4 mV at ff_hot, below 50 mV for 11 to 24 % of each period (osc bench). The amplitude is larger than planned because Mn's bias V_GS0 sits at 0.42 to 0.52 V; a lower one waits for the amplitude-regulation loop |
+| regenerative edges <= 10 ns | 9.7 to 24.4 ns over the corners and crossings | sqduty | OUT4 now also drives the ready count's CK inverter, a power-down hold and its wire load; the crowbar that this target was to limit is 0.7 to 2.2 % of the squarer's supply at tt, ss_cold and ss_hot and 17.2 % at ff_hot |
+| squarer static about 4 IREF | 161 nA at ff_hot, 117 nA at tt | sqduty | mostly switching current of the minimum-length NOR (17.2 nA at ff_hot) and the third stage (9.8 nA), plus the follower's 1.4 nA tail |
+| squarer input noise <= 70 uV rms | about 200 uV rms at tt, before the follower replaced the pseudo-resistor | .noise of the first stage at its threshold, plain ngspice, first cut | the follower adds noise at IN, about 0.2 uV/sqrt(Hz) by estimate, not simulated; the model will give the jitter row's figure |
+| reference start-up <= 200 us at ss_cold | 340.6 us (supply), 335.7 us (EN), core extracted; 331 and 325 us on the schematic | `signoff run signoff/epiq.toml`; refstart | the slow node is N6, about 5 pF of M6 and M7 gate, made slower by a loop gain of 0.7. The arm stage's kick gate now goes fully to 0 V (about 3 uA), which leaves a longer tail (234 and 298 us before); a kick 3 times weaker gave 345 us, one 2 times stronger 325 us (trial variants, not kept) |
+| start-up re-armed after every supply dip (R7) | dips to about 0.85 to 0.95 V at ss_cold do not fire the kick; recovery alone, worst 456 us at 0.9 V | refdip, ss_cold, schematic | SENSE stays high after such a dip, but the loop keeps at least a quarter of IREF and recovers within 1 ms; a kick that fired lasted only about 2 us, and a weaker sensor left SENSE higher |
 | reference supply about 4 IREF | 126 nA (5 IREF) at tt | refstart | the price of the faster N6 pole and the 3 dB loop margin |
+| no CLK phase shorter than 40 % of a period (R8) | a high phase is cut when EN falls (2 of 2 disables at every corner) | entoggle | CLK goes low as soon as EN falls; a clean stop needs the squarer biased until the next falling edge, which the reference and the mirror do not give once EN is low |
+| IN's mean on REP | +2.9 to +4.9 mV above REP | sqduty, corners and crossings | about 0.4 % of duty; section 3 gives the cause |
 
-The squarer's input pseudo-resistor spreads from 55 MOhm (ff, 70 C) to 0.6 TOhm (ss,
-0 C), so after an EN edge at ss_cold its input bias takes about 0.3 s to settle. No
-bench covers that yet: sqduty and quiet start from the operating point. The
-reference's start-up kick is fed from the EN pin, which therefore sources 1 to 1.7 uA
-for a few tens of microseconds at each start.
+The reference's start-up kick is fed from the EN pin, which therefore sources 1 to
+about 3 uA for a few tens of microseconds at each start. After EN rises, CLK stays
+low for the squarer's ready count, 5 to 10 clock cycles, and first rises 194 to 305 us
+after EN with the crystal running (entoggle).
