@@ -41,7 +41,11 @@ The four blocks are one subcircuit a file in cells/: epiq_ref (the reference),
 epiq_bias (the mirror), epiq_pierce (the Pierce stage and its pseudo-resistor) and
 epiq_squarer. The reference's loop is brought out as two ports (PDIODE, PMIRROR),
 which the top level joins, so that its loop margin is measured on the drawn cell.
-EN_TIMING
+After EN rises, the reference starts in about 0.3 ms, and CLK stays low until the
+squarer's ready count has seen 5 to 10 cycles of the crystal's swing, so the first
+CLK edge starts a whole phase, 194 to 305 us after EN with the crystal running. With
+the crystal still, CLK gives no edge. When EN falls, CLK goes low at once, which can
+cut a high phase short (listed in signoff/pending).
 
 The reference and the Pierce stage are drawn, each by one Magic script in layout/,
 and every sign-off run simulates them extracted (capacitance only). The mirror and
@@ -54,14 +58,30 @@ defined once, in benches/xtal.spice, and the Python benches read it from there.
 
 The following table gives every row of the locked sign-off limits with its worst
 figure over the corners it is judged at, and its margin to the limit. The first pair
-of columns comes from `signoff run signoff/epiq.toml` on RUN_DATE (epiq_ref and
+of columns comes from `signoff run signoff/epiq.toml` on 2026-12-25 (epiq_ref and
 epiq_pierce extracted), the second from `signoff sim signoff/epiq.toml iref refstart
 refloop rneg osc --schematic` on the same tree. Both ran at the four locked corners
 (tt 1.8 V 27 C; ss_cold ss 1.62 V 0 C; ss_hot ss 1.62 V 70 C; ff_hot ff 1.98 V 70 C),
 with 30 fixed-seed mismatch samples at tt for iref_mismatch. The table is printed by
 `make results` (epiq/results.py) from the two runs' values.
 
-RESULTS_TABLE
+| row | limit | unit | core extracted (worst, where) | margin | all schematic (worst, where) | margin |
+|---|---|---|---|---|---|---|
+| rneg | >= 200 | kohm | 285.318 (ss_hot) | 85.3182 | 285.704 (ss_hot) | 85.7038 |
+| iref_corners | -30 to 30 | % | 12.9112 (ff_hot) | 17.0888 | 12.9042 (ff_hot) | 17.0958 |
+| iref_mismatch | -30 to 30 | % | -7.0592 (tt sample 11) | 22.9408 | -6.07117 (tt sample 5) | 23.9288 |
+| ref_startup_supply | <= 1000 | us | 340.586 (ss_cold) | 659.414 | 331.393 (ss_cold) | 668.607 |
+| ref_startup_enable | <= 1000 | us | 335.744 (ss_cold) | 664.256 | 324.553 (ss_cold) | 675.447 |
+| ref_startup_off | <= 1 | % | 7.17802e-07 (ff_hot) | 0.999999 | 7.20193e-07 (ff_hot) | 0.999999 |
+| ref_loop | >= 1 | dB | 3.00817 (ss_cold) | 2.00817 | 3.00822 (ss_cold) | 2.00822 |
+| idd | <= 750 | nA | 510.42 (tt) | 239.58 | 510.514 (tt) | 239.486 |
+| duty | 40 to 60 | % | 48.7964 (ss_cold) | 8.79643 | 48.7918 (ss_cold) | 8.79184 |
+| osc_tt | 32.735 to 32.801 | kHz | 32.7732 (tt) | 0.02778 | 32.7731 (tt) | 0.02786 |
+| osc | 32.735 to 32.801 | kHz | 32.7733 (ff_hot) | 0.0277 | 32.7733 (ff_hot) | 0.02773 |
+| startup | <= 2.5 | s | none |  | none |  |
+| model_rneg | <= 15 | % | none |  | none |  |
+| jitter (stretch) | <= 5 | ns | none |  | none |  |
+| line_sens (stretch) | <= 5 | %/V | 0.309996 (ss_cold) | 4.69 | 0.250275 (ss_cold) | 4.74973 |
 
 The sign-off command labels a row "on the schematic" while any block of its bench has
 no layout. Every whole-IP bench holds epiq_bias and epiq_squarer, which are not drawn,
@@ -70,7 +90,12 @@ so the rows print that label although epiq_ref and epiq_pierce are extracted in 
 stretch row jitter are figures of the model, which is not built yet, and stand in
 signoff/pending.
 
-OSC_NOTE
+The osc bench starts the crystal at 85 % of the steady XIN amplitude that `make preset`
+found from free-running transients (280.5, 270.6, 291.7 and 299.8 mV at tt, ss_cold,
+ss_hot and ff_hot) and prints the clock only after the XIN envelope has grown: by 1.57,
+4.79, 1.72 and 1.99 /s, against the crystal's own decay of -4.45 /s. The clock's
+frequency, 32.77297 to 32.77330 kHz, is the crystal's series resonance pulled about
+160 ppm up by its load, fitted through every edge at a 0.05 us maximum step.
 
 ## 4. Commands
 

@@ -103,8 +103,8 @@ extracted.
 
 | target | figure | run | note |
 |---|---|---|---|
-| steady XIN amplitude 100 to 200 mV | 270.6 (ss_cold) to 299.8 mV (ff_hot) | `make preset`, four corners | drain-limited as R2 says: XOUT's trough reaches 5.2 mV at tt and -0.4 mV at ff_hot, below 50 mV for 11 to 24 % of each period (osc bench). The amplitude is larger than planned because Mn's bias V_GS0 sits at 0.42 to 0.52 V; a lower one waits for the amplitude-regulation loop |
-| regenerative edges <= 10 ns | 9.7 to 24.4 ns over the corners and crossings | sqduty | OUT4 now also drives the ready count's CK inverter, a power-down hold and its wire load; the crowbar that this target was to limit is 0.7 to 2.2 % of the squarer's supply at tt, ss_cold and ss_hot and 17.2 % at ff_hot |
+| steady XIN amplitude 100 to 200 mV | 270.6 (ss_cold) to 299.8 mV (ff_hot) | `make preset`, four corners | drain-limited as R2 says: XOUT's trough reaches 5.3 mV at tt and -0.4 mV at ff_hot, below 50 mV for 11 to 24 % of each period (osc bench). The amplitude is larger than planned because Mn's bias V_GS0 sits at 0.42 to 0.52 V; a lower one waits for the amplitude-regulation loop |
+| regenerative edges <= 10 ns | 8.8 to 24.4 ns over the corners and crossings | sqduty | OUT4 now also drives the ready count's CK inverter, a power-down hold and its wire load; the crowbar that this target was to limit is 0.7 to 2.2 % of the squarer's supply at tt, ss_cold and ss_hot and 17.2 % at ff_hot |
 | squarer static about 4 IREF | 161 nA at ff_hot, 117 nA at tt | sqduty | mostly switching current of the minimum-length NOR (17.2 nA at ff_hot) and the third stage (9.8 nA), plus the follower's 1.4 nA tail |
 | squarer input noise <= 70 uV rms | about 200 uV rms at tt, before the follower replaced the pseudo-resistor | .noise of the first stage at its threshold, plain ngspice, first cut | the follower adds noise at IN, about 0.2 uV/sqrt(Hz) by estimate, not simulated; the model will give the jitter row's figure |
 | reference start-up <= 200 us at ss_cold | 340.6 us (supply), 335.7 us (EN), core extracted; 331 and 325 us on the schematic | `signoff run signoff/epiq.toml`; refstart | the slow node is N6, about 5 pF of M6 and M7 gate, made slower by a loop gain of 0.7. The arm stage's kick gate now goes fully to 0 V (about 3 uA), which leaves a longer tail (234 and 298 us before); a kick 3 times weaker gave 345 us, one 2 times stronger 325 us (trial variants, not kept) |
