@@ -47,8 +47,11 @@ run, and the result.
 
 The corners count as closed only with a mismatch run and each block's shortest bench
 at the crossings that the specification's ranges allow. The mismatch run is `make
-mc`: 30 fixed-seed samples at tt, core extracted. The following table gives its
-figures.
+mc`: 30 fixed-seed samples at tt, core extracted. Its one `signoff sim` command was run
+split in two, `signoff sim signoff/epiq.toml BENCHES --corner tt --samples 30`, once for
+osc and once for the other benches. The second ran before the squarer's last change (its ready
+count and input follower), which left rneg at tt unchanged to 0.01 kOhm (318.44
+kOhm in both). The following table gives its figures.
 
 | bench | figure | least | greatest | sigma |
 |---|---|---|---|---|
@@ -61,9 +64,22 @@ figures.
 | rneg | \|Rneg\| | 296.1 kOhm | 344.8 kOhm | 11.8 kOhm |
 | rneg | V(XIN) - V(XOUT) at the operating point | 0.12 mV | 0.16 mV | 0.01 mV |
 | rneg | V(XIN) - V(IRF), Rf's replica against XIN | -9.7 mV | -3.0 mV | 1.5 mV |
-MC_OSC_ROWS
+| osc | growth of the XIN envelope from the preset | -0.002 /s (sample 11) | 1.76 /s | 0.34 /s |
+| osc | duty, 29 samples | 47.75 % | 51.87 % | 1.06 % |
+| osc | supply current, 29 samples | 483.4 nA | 553.7 nA | 18.4 nA |
+| osc | f_clk, 29 samples | 32.77307 kHz | 32.77333 kHz | 0.06 Hz |
+| osc | XOUT's trough, 29 samples | 3.4 mV | 7.1 mV | 0.9 mV |
+| osc | IN's mean against REP over the duty window, 29 samples | -16.2 mV | +12.1 mV | 7.4 mV |
 
-Every sample of every bench met its row or target. The crossings were run with `make
+One case of this run is a listed miss. In sample 11, which also has the lowest IREF
+(-7.06 %), the XIN envelope neither grows nor decays (-0.002 /s from 233.3 mV): the
+sample's own steady amplitude sits at the osc bench's preset, which is 85 % of the
+nominal one, so the bench refuses to print its clock figures, as R4 asks. The stage
+still sustains the crystal (its decay alone would be -4.45 /s), but the run gives no
+duty for that sample. The mismatch of the follower that biases IN moves IN's mean by
+up to 16 mV against REP, which the duty's spread of 1.06 % includes.
+
+Every sample of every other bench met its row or target. The crossings were run with `make
 crossings NAME=BENCH` on the corners of runs/crossings.toml: ss at 0 C and 1.98 V
 (ss_cold_hv), ff at 70 C and 1.62 V (ff_hot_lv), ff at 0 C and 1.98 V (ff_cold), sf
 and fs at 0 and 70 C and 1.8 V, and the passives' corners against the transistors'
