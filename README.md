@@ -41,10 +41,11 @@ The four blocks are one subcircuit a file in cells/: epiq_ref (the reference),
 epiq_bias (the mirror), epiq_pierce (the Pierce stage and its pseudo-resistor) and
 epiq_squarer. The reference's loop is brought out as two ports (PDIODE, PMIRROR),
 which the top level joins, so that its loop margin is measured on the drawn cell.
-After EN rises, the reference starts in about 0.3 ms, and CLK stays low until the
-squarer's ready count has seen 5 to 10 cycles of the crystal's swing, so the first
-CLK edge starts a whole phase, 194 to 305 us after EN with the crystal running. With
-the crystal still, CLK gives no edge. When EN falls, CLK goes low at once, which can
+
+After EN rises, CLK stays low until the squarer's ready count has seen 5 to 10 cycles
+of the crystal's swing, so the first CLK edge starts a whole phase. With the crystal
+running, it comes 194 to 305 us after EN (entoggle bench, four corners and nine
+crossings). With the crystal still, CLK gives no edge. When EN falls, CLK goes low at once, which can
 cut a high phase short (listed in signoff/pending).
 
 The reference and the Pierce stage are drawn, each by one Magic script in layout/,
