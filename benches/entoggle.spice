@@ -21,7 +21,7 @@ RGM1     gm1s   gm1    1k
 VGM0     gm0s   0      0
 RGM0     gm0s   gm0    1k
 
-* ---- crystal running: preset to 250 mV at XIN, 85 % of the steady amplitude --
+* ---- crystal running: preset to 250 mV at XIN, 83 to 92 % of the steady one --
 * step on Cm = A * C_XIN / Cm, C_XIN = 18.7 pF as the osc bench converts it
 XRUN     vdd    0      en    gm1   gm0   xinr  xoutr clkr  epiq
 XBOARDR  xinr   xoutr  vdd   0     xtal_board

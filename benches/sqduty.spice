@@ -161,7 +161,12 @@ while cycle < 50
   end
   let cycle = cycle + 1
 end
-let in_settle_us = last*period*1e6
-echo "in_settle_us = $&in_settle_us"
+* a cycle still outside the band just before the final window is no figure
+if last < 50
+  let in_settle_us = last*period*1e6
+  echo "in_settle_us = $&in_settle_us"
+else
+  echo "IN still more than 2 mV from its final mean 50 cycles after the step"
+end
 .endc
 .end

@@ -6,8 +6,9 @@
 
 * ---- input diode and turn-round legs -----------------------------------------
 * Self-cascoded NMOS units: the upper device, 16 times the lower's W/L, holds
-* the lower one's V_DS near 0.1 V in all three legs, so the 0.45 V difference between the diode's
-* drain and the sinks' drains no longer reaches the ratio (IXO was 8.45 IREF)
+* the lower one's V_DS near 0.1 V in all three legs, so the 0.45 V difference
+* between the diode's drain and the sinks' drains no longer reaches the ratio
+* (IXO was 8.45 IREF)
 * input diode, the load the reference is characterised with
 XMNI   NI    IREF  VSS   VSS   sky130_fd_pr__nfet_01v8  w=4    l=4    nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58
 XMNIC  IREF  IREF  NI    VSS   sky130_fd_pr__nfet_01v8  w=16   l=1    nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
