@@ -91,6 +91,7 @@ and the Pierce stage extracted.
 | the whole IP's operating point came out at XIN = 0 V, XOUT = 20 mV with 200 nA of KCL error, and a 0.3 ms transient did not finish in 5 minutes (iref and osc, tt) | the kit's diode sky130_fd_pr__diode_pd2nw_05v5 stalls ngspice: one such diode fed 200 nA through 2.5 MOhm does not converge in gmin or source stepping, nor in a transient operating point; the _lvt, _hvt and _11v0 variants behave alike, while pw2nd_05v5 is fine | the supply-side pad ESD of the bench crystal is a gate-off PMOS clamp (pfet_01v8, W = 10 um, L = 0.5 um) whose drain carries the 100 um2 junction: rneg at tt runs in 3 s and osc in 1 min 44 s |
 | the osc bench started XIN at 102 mV when 127.5 mV was asked for (osc, tt) | the preset converted the motional current to an XIN swing with C1 alone | the swing is Im / (w C) with C = (C1 C2 + C0'(C1 + C2)) / C2 = 18.7 pF |
 | f_clk 32.7705 and 32.7644 kHz from two decks of one circuit, against 32.7666 kHz at XIN (osc, tt) | the frequency came from the first and last clock edges, and the transient's trapezoidal rule at a 0.25 us maximum step runs a 32 kHz resonator slow by about (w h)^2/12, or 220 ppm | the period is fitted through every edge, rising and falling apart, and XIN's crossings are fitted the same way; the maximum step is 0.05 us. At tt the same deck gave 32.76623 kHz at 0.25 us and 32.77323 kHz at 0.05 us (214 ppm), with XIN at 32.77297 kHz; the growth rate read 0.83 and 1.11 /s (osc bench, tt, with the step changed in a copy) |
+| sqduty could print a settling time of 50 cycles (1526 us) for an input that had not settled at all (found by reading the deck) | the search for the last cycle outside the 2 mV band stopped at the final window and printed its bound | no figure, and a message, when the last cycle before the final window is still outside the band; tt still gives 610 us |
 | the iref bench read 0.91 %/V of line sensitivity at tt where refstart, settled at 1.62 and 1.98 V, gives 0.15 %/V | its 1.62 V step began at the supply ramp, so it averaged the start-up's settling tail, which the re-arming start-up made longer | the corner's supply comes first and is held for 1 ms, then 1.62 V and 1.98 V |
 
 ## 5. Targets of the plan still missed
