@@ -8,6 +8,8 @@ VENV    := .venv/installed
 CORNER  ?= tt
 TEMP    ?=
 CORNERS := tt ss_cold ss_hot ff_hot
+space   := $(subst ,, )
+comma   := ,
 
 .PHONY: all tools sim rneg bench mc preset dead-pierce crossings results test pytest signoff pending layout model datasheet clean
 
@@ -106,9 +108,32 @@ crossings: $(VENV) tools
 	  echo "---- $(NAME) at $$corner"; grep -E "^(row|  )|=" build/crossings/$(NAME)_$$corner.log | head -40; \
 	done
 
-# ---- not built yet -----------------------------------------------------------
-model datasheet:
-	@echo "make $@: not built yet; see signoff/pending"; exit 1
+# ---- model and datasheet -----------------------------------------------------
+# the model bench at each corner: block simulations, then the model's figures
+MODEL_FIGURES := t_start_s|rneg_model_kohm|rneg_transistor_kohm|rneg_err_pct|a_steady_mv|growth_per_s|pulling_ppm|f_model_khz|jitter_ns
+model: $(VENV) tools layout
+	@mkdir -p build/model; for corner in $(CORNERS); do \
+	  out=build/model/$$corner; \
+	  signoff sim $(CONFIG) model --corner $$corner -j 1 --out $$out > $$out.log 2>&1 || { tail -20 $$out.log; exit 1; }; \
+	  log=$$out/spec/model/$$corner/command.log; \
+	  grep -q "^t_start_s = " $$log || { cat $$log; echo "model: no figures at $$corner"; exit 1; }; \
+	  echo "---- model at $$corner (transistor figures say so)"; grep -E "^($(MODEL_FIGURES)) = " $$log; \
+	done
+
+# docs/datasheet.md and docs/plots/ from the last sign-off run, with the growth
+# and curves benches that only the datasheet reads
+SIGNOFF_VALUES := build/signoff/epiq/spec/values.csv
+$(SIGNOFF_VALUES):
+	$(MAKE) layout
+	signoff run $(CONFIG)
+
+datasheet: $(VENV) tools layout $(SIGNOFF_VALUES)
+	@mkdir -p build/datasheet
+	signoff sim $(CONFIG) growth --corner tt -j 1 --out build/datasheet/growth > build/datasheet/growth.log 2>&1 \
+	  || { tail -20 build/datasheet/growth.log; exit 1; }
+	signoff sim $(CONFIG) curves --corner $(subst $(space),$(comma),$(CORNERS)) -j 4 --out build/datasheet/curves \
+	  > build/datasheet/curves.log 2>&1 || { tail -20 build/datasheet/curves.log; exit 1; }
+	$(PYTHON) -m epiq.datasheet build/signoff/epiq build/datasheet
 
 # ---- tests and sign-off ------------------------------------------------------
 test: pytest layout signoff pending

@@ -255,13 +255,17 @@ def growth_rate(p, resistance):
     return (resistance - p.rm) / (2 * p.lm)
 
 
-def envelope(p, a_steady, start=START, share=SHARE, triode=True):
-    """Time (s) for the XIN amplitude to go from start to share * a_steady, and the curve (t, A)."""
-    # |Rneg(A)| on a grid in ln A, constant at its small-signal value below 0.1 mV
+def envelope(p, a_steady, start=START, share=SHARE, resistance=None):
+    """Time (s) for the XIN amplitude to go from start to share * a_steady, and the curve (t, A).
+
+    resistance(A) is |Rneg| at XIN amplitude A, the model's own by default.
+    """
+    resistance = resistance or (lambda a: rneg_at(p, a))
+    # |Rneg(A)| on a grid in ln A, constant at its value at 0.1 mV below it
     top = min(1.0, 1.2 * a_steady)
     grid = np.geomspace(1e-4, top, 48)
-    curve = PchipInterpolator(np.log(grid), [rneg_at(p, a, triode) for a in grid])
-    small = rneg(p, p.gm)
+    curve = PchipInterpolator(np.log(grid), [resistance(a) for a in grid])
+    small = resistance(grid[0])
 
     def rate(_, u):
         a = math.exp(u[0])
@@ -279,11 +283,6 @@ def envelope(p, a_steady, start=START, share=SHARE, triode=True):
     if not done.t_events[0].size:
         raise ModelError(f"the envelope does not reach {share:.0%} of the steady amplitude")
     return float(done.t_events[0][0]), done.t, np.exp(done.y[0])
-
-
-def start_up_time(t_wake, rate, a_start, a_end):
-    """Wake time plus the time a constant rate takes from a_start to a_end."""
-    return t_wake + math.log(a_end / a_start) / rate
 
 
 def pulling(p):

@@ -120,8 +120,8 @@ scipy, pytest, matplotlib) into .venv. The further targets are listed below.
 | `make bench NAME=BENCH` | any bench at the four corners; refdip, entoggle, wake, quiet and sqduty are benches that no locked row reads |
 | `make preset` | the steady XIN amplitudes that the osc bench starts below, from free-running transients (benches/osc_preset.csv) |
 | `make dead-pierce` | the osc bench on a copy whose Pierce stage has no gain; it must give no clock figure |
-
-`make model` and `make datasheet` are not built yet and fail with that message.
+| `make model` | the model bench at each corner: block simulations, then the model's start-up time, \|Rneg\| against the transistors', steady amplitude, growth rate, pulling and jitter |
+| `make datasheet` | docs/datasheet.md and its plots in docs/plots/ from the last `make signoff` (run first if there is none), with the growth and curves benches |
 
 The project needs the sign-off command `signoff`, which is installed on the machine,
 together with ngspice 45, Magic and KLayout, and the SKY130 kit under `$PDK_ROOT`. Its
@@ -136,4 +136,5 @@ in signoff/pending, which `make test` prints.
 - docs/design-notes.md: each design failure met, with its cause and fix.
 - docs/porting.md: the changes from the textbook Oguey source for SKY130, and the reference's layout.
 - docs/review.md: the design reviews' findings and the test or run that covers each, the mismatch run and the crossings.
-- docs/plots/: the two layouts, made by `make layout`.
+- docs/datasheet.md: the datasheet, made by `make datasheet`.
+- docs/plots/: the datasheet's curves, made by `make datasheet`, and the two layouts, made by `make layout`.

@@ -1,4 +1,8 @@
-# Porting the Oguey reference to SKY130
+# Porting Epiq to SKY130
+
+Sections 1 to 7 port the reference, the block that moved furthest from its textbook
+form; section 8 lists the changes that SKY130 forced in the other blocks, and
+section 9 those in the benches and the model.
 
 ## 1. Design
 
@@ -232,3 +236,37 @@ Two ways to make the kick fire there failed. In one the kick fired for only abou
 
 In the kit, nfet_01v8 at W = 0.42 um and L = 20 um fails the model check at ss, and
 pfet_01v8 at W = 0.42 um and L = 32 um has no model, so neither size is used.
+
+## 8. Bias mirror, Pierce stage and squarer
+
+Each change from the plan (Epiq architecture, section Blocks) that SKY130 forced,
+with the figure that forced it. Figures come from the runs that docs/design-notes.md
+names for each case, unless the line names another.
+
+| # | block | plan | SKY130 | reason (run, corner, figure) |
+|---|---|---|---|---|
+| 1 | epiq_pierce, Rf | PMOS pseudo-resistor | six pfet_01v8_lvt units in one well tied to the middle node, gate-biased from a replica fed by IRF | a pfet_01v8 needs V_SG of 0.75 to 1.0 V at nA currents while XIN sits at 0.42 to 0.52 V, so its gate would lie below VSS; the lvt device needs about 0.25 V. Rf is 0.196, 0.201, 0.210 and 0.179 GOhm at tt, ss_cold, ss_hot and ff_hot (a +-5 mV step, scratch bench) and 0.205 GOhm at tt from the model bench's DC sweep (Gf = 4.88 nS) |
+| 2 | epiq_pierce, replica | not planned | MD and MS are eight of Mn's own W = 2.5 um, L = 1 um units in series | Rf depends exponentially on V(XIN) - V(IRF), and a narrow device carries another threshold than Mn: V(IRF) tracks V(XIN) within 7 mV at every corner (rneg bench, rf_track_mv) |
+| 3 | epiq_pierce, Mn | gm/ID about 22 to 24 /V at IC about 0.1 | four units of W = 2.5 um, L = 1 um | gm = 5.00 uS at I0 = 202.6 nA, so I0/gm = n U_T = 40.5 mV (24.7 /V) at tt; 45.4 mV at ss_hot (model bench, core extracted) |
+| 4 | epiq_bias, NMOS legs | simple NMOS mirror | self-cascoded units (W = 4 um, L = 4 um under W = 16 um, L = 1 um) | IXO was 8.45 IREF at tt from DIBL of the L = 4 um devices at V_DS of 0.45 and 0.9 V; now 8.02 to 8.06 IREF over the corners (whole IP with ammeters, plain ngspice) |
+| 5 | epiq_bias, IRF | "a fraction of IREF" | 0.60 IREF from half a unit of two stacked mirror devices | stated, not mended: only the replica's 7 U_T per unit moves with it |
+| 6 | epiq_squarer, second stage | starved inverter | NMOS common-source stage with the replica's W/L and current | the inverter switched near VDD/2 while the first stage's output sits at the replica level: thresholds +4.2 and -15 mV (sqduty, tt); now a hysteresis of 12.8 to 19.1 mV over the corners, centred within 0.5 mV at tt and ss (sqduty) |
+| 7 | epiq_squarer, first stage | | input device W = 2 um, L = 2 um; PMOS clamp on OUT1 | W = L = 4 um made IN's mean move with amplitude (+202 / -225 mV half-waves); without the clamp the duty was 53.3 % at ff_hot (sqduty) |
+| 8 | epiq_squarer, IN bias | pseudo-resistor | unity-gain follower of REP with a 1.4 nA tail | the pseudo-resistor spanned 55 MOhm to 0.6 TOhm over the corners, so duty was read while IN moved (54.0 % at ss_cold; 48.8 % settled) |
+| 9 | enable and clamp devices | minimum length | L = 0.5 um | 20 nA of leakage at ff_hot with minimum-length devices (sqduty) |
+| 10 | epiq_squarer, Cc | | 0.51 pF MIM (sky130_fd_pr__cap_mim_m3_1, 16 x 16 um), top plate on IN | its bottom plate's substrate load sits on XIN, not on the squarer's input |
+
+The steady XIN amplitude is 270.6 to 299.8 mV (`make preset`), not the plan's 100 to
+200 mV: Mn's V_GS0 in SKY130 is 0.42 to 0.52 V, and the amplitude is limited where
+XOUT's trough reaches Mn's triode region (R2).
+
+## 9. Benches and the model
+
+| # | item | plan | SKY130 and ngspice | reason (run, corner, figure) |
+|---|---|---|---|---|
+| 1 | pad ESD of the bench crystal | two kit diodes | pw2nd_05v5 to VSS, and a gate-off pfet_01v8 clamp (W = 10 um, L = 0.5 um) whose drain carries the 100 um2 junction to VDD | the kit's pd2nw_05v5 stalls ngspice's operating point even alone (iref and osc, tt: XIN = 0 V with 200 nA of KCL error) |
+| 2 | osc bench step | | 0.05 us maximum step | at 0.25 us the trapezoidal rule ran the crystal 214 ppm slow (osc, tt: 32.76623 against 32.77323 kHz) |
+| 3 | model parameters | g_m, g_o, I0, pin capacitances | taken at the ports of the whole IP with XIN and XOUT held by sources: DC slopes over +-5 mV, Mn's bias current with XIN at 0 V, capacitances from the imaginary part of Y at 32.768 kHz | extraction renumbers devices, so no device probe is read; the model's \|Rneg\| lies within 0.6 % of the transistors' (model bench, every corner) |
+| 4 | model, large signal | Bessel ratio with Mn's triode region | the weak-inversion drain law i = Is exp(V_GS / n U_T) (1 - exp(-V_DS / U_T)) over one cycle, with XOUT's swing found from the stage itself | the Bessel ratio alone gives 341 mV at tt, the triode factor 295 mV, against 280.5 mV from the transistors (`make preset`); XOUT's mean sits about 50 mV below XIN's in the transistors (osc bench, tt), which the model, holding the two equal, does not see |
+| 5 | model, noise | squarer input noise | the first stage's output noise over its gain at 32.768 kHz | referring each frequency by its own gain raised the noise below 1 kHz, where the AC coupling cuts the gain, to 1 mV rms (tt); an edge moves by the output noise over the output's slope |
+
