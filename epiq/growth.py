@@ -23,13 +23,8 @@ ENVELOPE_CSV = "growth_envelope.csv"
 
 
 def write_deck(env, vpreset):
-    vdd = float(env["SIGNOFF_VDD"])
     return f"""* growth at {env['SIGNOFF_CORNER']}
-{deck.includes(env['SIGNOFF_HEADER'], env['SIGNOFF_NETLIST'])}
-{deck.pins(vdd)}
-XDUT     vdd 0 en gm1 gm0 xin xout clk epiq
-XBOARD   xin xout vpad 0 xtal_board
-XXTAL    xin xout xtal_motional vpreset={vpreset:.6g}
+{deck.oscillator(env, vpreset)}
 .save v(xin) v(xout)
 .control
 set num_threads=1

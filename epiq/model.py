@@ -329,12 +329,10 @@ NOISE_BAND = (100.0, 10e6)      # Hz; the period weighting removes the low end
 SWEEP = 5e-3                    # DC slopes over +-5 mV of the bias point
 
 
-def free_deck(env, gm1, gm0):
-    """The IP on the crystal board, motional branch removed: its bias point and Z_c."""
-    vdd = float(env["SIGNOFF_VDD"])
-    return f"""* model: operating point and Z_c at {env['SIGNOFF_CORNER']}, GM1={gm1} GM0={gm0}
-{deck.includes(env['SIGNOFF_HEADER'], env['SIGNOFF_NETLIST'])}
-{deck.pins(vdd, gm1=gm1, gm0=gm0)}
+def on_board(env, gm1, gm0):
+    """The IP on the crystal board with its motional branch removed, and the start of .control."""
+    return f"""{deck.includes(env['SIGNOFF_HEADER'], env['SIGNOFF_NETLIST'])}
+{deck.pins(float(env["SIGNOFF_VDD"]), gm1=gm1, gm0=gm0)}
 XDUT     vdd 0 en gm1 gm0 xin xout clk epiq
 XBOARD   xin xout vpad 0 xtal_board
 * 1 A into XIN out of XOUT, in place of the motional branch
@@ -342,7 +340,13 @@ IAC      xout xin dc 0 ac 1
 .control
 set num_threads=1
 set wr_singlescale
-set wr_vecnames
+set wr_vecnames"""
+
+
+def free_deck(env, gm1, gm0):
+    """The IP on the crystal board, motional branch removed: its bias point and Z_c."""
+    return f"""* model: operating point and Z_c at {env['SIGNOFF_CORNER']}, GM1={gm1} GM0={gm0}
+{on_board(env, gm1, gm0)}
 op
 wrdata free_op.txt v(xin) v(xout)
 ac lin 1 {crystal.read().f:.10g} {crystal.read().f:.10g}
@@ -436,17 +440,8 @@ def noise_deck(env):
 
     The motional branch is removed: away from the crystal's frequency it is open.
     """
-    vdd = float(env["SIGNOFF_VDD"])
     return f"""* model: noise at {env['SIGNOFF_CORNER']}
-{deck.includes(env['SIGNOFF_HEADER'], env['SIGNOFF_NETLIST'])}
-{deck.pins(vdd)}
-XDUT     vdd 0 en gm1 gm0 xin xout clk epiq
-XBOARD   xin xout vpad 0 xtal_board
-IAC      xout xin dc 0 ac 1
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
+{on_board(env, *CODES[DEFAULT])}
 noise v(xdut.xsq.out1) iac dec 20 {NOISE_BAND[0]:g} {NOISE_BAND[1]:g}
 setplot noise1
 wrdata noise_out.txt onoise_spectrum

@@ -35,13 +35,8 @@ def steady_amplitude(corner, table=PRESETS):
 
 
 def write_deck(env, vpreset):
-    vdd = float(env["SIGNOFF_VDD"])
     return f"""* osc at {env['SIGNOFF_CORNER']}
-{deck.includes(env['SIGNOFF_HEADER'], env['SIGNOFF_NETLIST'])}
-{deck.pins(vdd)}
-XDUT     vdd 0 en gm1 gm0 xin xout clk epiq
-XBOARD   xin xout vpad 0 xtal_board
-XXTAL    xin xout xtal_motional vpreset={vpreset:.6g}
+{deck.oscillator(env, vpreset)}
 .save v(xin) v(xout) v(clk) i(vdd) v(xdut.xsq.in) v(xdut.xsq.rep)
 .control
 set wr_singlescale

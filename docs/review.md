@@ -20,8 +20,8 @@ The following table gives each finding with its fix, its test or run, and the re
 | finding | severity | fix | test or run | result |
 |---|---|---|---|---|
 | R1: a squarer self-biased from its own output puts its threshold on VDD's mean, not the sine's (duty near 33 %) | serious | first stage biased through a symmetric pseudo-resistor from a replica with its input tied to its output | duty row of the osc bench at every corner; sqduty bench, duty at 80, 120 and 250 mV at every corner; crossings at 1.62 and 1.98 V, sf and fs | osc bench duty 49.3 % (tt), 54.0 % (ss_cold), 48.9 % (ss_hot), 51.3 % (ff_hot), within the 40 to 60 % limit but outside the 50 +- 3 % target at ss_cold; sqduty duty 48.5 to 52.1 % at 80, 120 and 250 mV over the four corners (`make bench NAME=sqduty`); the crossings are not run yet (signoff/pending) |
-| R2: the Pierce amplitude is set by drain clipping, not by the starved current | serious | amplitude budget of 100 to 200 mV, the model's describing function to include Mn's triode region, the osc preset taken from a transistor run | `make preset`: large-signal \|Rneg\| under a forced motional current at each corner, and the steady amplitude where it equals Rm; the model's amplitude against it | `make preset` on the first cut put the steady XIN amplitude at 285 to 293 mV, and its notes took the large-signal |Rneg| falling as 1/A for a sign that the starved current sets the amplitude. That was wrong, and R2 holds: in steady oscillation XOUT's trough is at 5.3 mV (tt), 14.7 (ss_cold), 3.4 (ss_hot) and -0.4 mV (ff_hot), and XOUT stays below 50 mV for 17.1, 11.3, 18.7 and 24.1 % of each period (osc bench, core extracted, in `signoff run signoff/epiq.toml`), so Mn is in triode at the trough and the amplitude is drain-limited. It is larger than the plan's 100 to 200 mV: 280.5 (tt), 270.6 (ss_cold), 291.7 (ss_hot) and 299.8 mV (ff_hot) from the transient bracket of `make preset` (R11). The model is not built yet, so its amplitude is not compared |
-| R3: Rf had no bound and no bias, so leakage and wake-up break the bias | serious | Rf gate-biased from a replica fed by IRF, 0.1 GOhm <= Rf <= 2 GOhm; rneg and osc refuse a bad operating point; wake bench | pytest cases on the rneg post script (an offset of +-20 mV and a V_DS of 50 mV are refused); the operating point that the rneg bench prints at every corner; Rf from a +-5 mV step at each corner; wake bench at tt, ss_cold and ff_hot | pytest cases pass; the rneg bench's operating point: V(XIN) - V(XOUT) = +0.13 mV (tt), +0.13 mV (ss_cold), -2.6 mV (ss_hot), -1.9 mV (ff_hot), V(XOUT) 0.43 to 0.52 V; Rf 0.196 GOhm (tt), 0.201 (ss_cold), 0.210 (ss_hot), 0.179 (ff_hot) from a scratch bench that was not kept; wake: t_wake_en_ms 0.28 (tt), 0.28 (ss_cold), 0.31 (ff_hot), t_wake_supply_ms 0.27, 0.30, 0.29, against a 20 ms target; the model's start-up time is not built yet |
+| R2: the Pierce amplitude is set by drain clipping, not by the starved current | serious | amplitude budget of 100 to 200 mV, the model's describing function to include Mn's triode region, the osc preset taken from a transistor run | `make preset`: large-signal \|Rneg\| under a forced motional current at each corner, and the steady amplitude where it equals Rm; the model's amplitude against it | `make preset` on the first cut put the steady XIN amplitude at 285 to 293 mV, and its notes took the large-signal |Rneg| falling as 1/A for a sign that the starved current sets the amplitude. That was wrong, and R2 holds: in steady oscillation XOUT's trough is at 5.3 mV (tt), 14.7 (ss_cold), 3.4 (ss_hot) and -0.4 mV (ff_hot), and XOUT stays below 50 mV for 17.1, 11.3, 18.7 and 24.1 % of each period (osc bench, core extracted, in `signoff run signoff/epiq.toml`), so Mn is in triode at the trough and the amplitude is drain-limited. It is larger than the plan's 100 to 200 mV: 280.5 (tt), 270.6 (ss_cold), 291.7 (ss_hot) and 299.8 mV (ff_hot) from the transient bracket of `make preset` (R11). The model (epiq/model.py), whose describing function keeps Mn's triode region at XOUT's trough, gives 295.1 (tt), 293.0 (ss_cold), 289.4 (ss_hot) and 285.7 mV (ff_hot), from -4.7 to +8.3 % of the transient bracket and -1.1 to +4.2 % of the forced-current figures of `make preset` (286.4, 281.1, 281.9, 288.8 mV); its Bessel ratio alone gives 341 mV at tt, +22 % of the bracket (model bench in `signoff run signoff/epiq.toml`; docs/datasheet.md section 4) |
+| R3: Rf had no bound and no bias, so leakage and wake-up break the bias | serious | Rf gate-biased from a replica fed by IRF, 0.1 GOhm <= Rf <= 2 GOhm; rneg and osc refuse a bad operating point; wake bench | pytest cases on the rneg post script (an offset of +-20 mV and a V_DS of 50 mV are refused); the operating point that the rneg bench prints at every corner; Rf from a +-5 mV step at each corner; wake bench at tt, ss_cold and ff_hot | pytest cases pass; the rneg bench's operating point: V(XIN) - V(XOUT) = +0.13 mV (tt), +0.13 mV (ss_cold), -2.6 mV (ss_hot), -1.9 mV (ff_hot), V(XOUT) 0.43 to 0.52 V; Rf 0.196 GOhm (tt), 0.201 (ss_cold), 0.210 (ss_hot), 0.179 (ff_hot) from a scratch bench that was not kept; wake: t_wake_en_ms 0.28 (tt), 0.28 (ss_cold), 0.31 (ff_hot), t_wake_supply_ms 0.27, 0.30, 0.29, against a 20 ms target; the model's start-up time includes the wake time from its own EN-edge transient, 0.29 (tt), 0.28 (ss_cold), 0.32 (ss_hot) and 0.48 ms (ff_hot), and is 1.05, 1.18, 1.16 and 0.96 s (model bench in `signoff run signoff/epiq.toml`) |
 | R4: the osc bench could not tell a running oscillator from a crystal ringing down | serious | preset below the steady amplitude; f_clk, duty and idd printed only after the XIN envelope is shown to grow | pytest case test_osc_gives_no_clock_figure_for_a_crystal_ringing_down; `make dead-pierce` (osc bench, tt, Mn's gate on XOUT); growth rate printed by the osc bench at every corner | the pytest case passes; `make dead-pierce` at tt: growth -9.35 /s from 253.7 mV and no f_clk, duty or idd printed, and on the repaired design -9.09 /s from 242.4 mV with no clock figure (the patch changes the schematic, so this run simulates the schematic); growth with the live stage 0.85 /s (tt), 1.57 (ss_cold), 1.69 (ss_hot), 1.86 (ff_hot) |
 | R5: starved edges into full-drive inverters break the supply budget | serious | a current-limited regenerative stage with edges of 10 ns or less before any full-drive gate | idd row of the osc bench at tt; sqduty bench: squarer supply current and the regenerative stage's edges at every corner | idd 516 nA at tt (osc bench); squarer supply 108 nA (tt), 98 (ss_cold), 102 (ss_hot), 149 (ff_hot) including its 50 nA ISQ leg, regenerative stage edges 5.7/8.0 ns (tt), 7.0/12.5 ns (ss_cold), 6.3/8.3 ns (ss_hot), 4.4/5.9 ns (ff_hot) rise/fall (sqduty); the fall at ss_cold misses the 10 ns target. After the R8 and R9 repairs, sqduty prints the crowbar share of each stage: 2.2 % of the squarer's supply at tt (third stage 1.16 nA, regenerative stage 0.17 nA, ready-count inverters 0.07 nA, NOR 1.18 nA), 0.7 % (ss_cold), 1.6 % (ss_hot) and 17.2 % at ff_hot, mostly the minimum-length NOR (17.2 nA) and the third stage (9.8 nA); the squarer draws 117 nA (tt) to 161 nA (ff_hot), and its regenerative edges take 8.8 to 24.4 ns over the corners and crossings, missing the 10 ns target (design notes, section 5); idd 510 nA at tt with the core extracted |
 | R6: CLK chatters while the crystal grows from 1 uV | serious | symmetric hysteresis of 10 to 20 mV in the first stage | quiet bench (10 uV sine plus seeded noise of about 1.5 times the first stage's own) at every corner and 30 mismatch samples at tt | clk_edges = 0 at tt, ss_cold, ss_hot and ff_hot (`make bench NAME=quiet`), and in each of 30 mismatch samples at tt (a run while the squarer was designed); first-stage hysteresis 17.0 mV (tt), 15.8 (ss 0 C), 19.1 (ss 70 C), 12.8 (ff 70 C) from a ramp in plain ngspice that was not kept as a bench |
