@@ -92,7 +92,7 @@ layout: tools
 	done
 
 # ---- results table: the last sign-off run (extracted core) beside the schematic
-ROW_BENCHES := iref refstart refloop rneg osc
+ROW_BENCHES := iref refstart refloop rneg osc model
 results: $(VENV) tools
 	@test -f build/signoff/epiq/spec/values.csv || { echo "results: run make signoff first"; exit 1; }
 	@signoff sim $(CONFIG) $(ROW_BENCHES) --schematic -j $$(nproc) --out build/schematic > build/schematic.log 2>&1 \
