@@ -2,7 +2,7 @@
 * epiq_bias.spice: cascoded PMOS bias mirror with gm select
 * ------------------------------------------------------------------------------
 
-.subckt epiq_bias VDD VSS EN GM1 GM0 IREF IXO ISQ IRF
+.subckt epiq_bias VDD VSS EN CLK GM1 GM0 IREF IXO ISQ IRF ENI
 
 * ---- input diode and turn-round legs -----------------------------------------
 * Self-cascoded NMOS units: the upper device, 16 times the lower's W/L, holds
@@ -26,17 +26,25 @@ XMPDC  PG    PC    ND    VDD   sky130_fd_pr__pfet_01v8  w=4    l=1    nf=1 ad=1.
 XMPB   PC    PC    VDD   VDD   sky130_fd_pr__pfet_01v8  w=1    l=8    nf=1 ad=0.29 as=0.29 pd=2.58  ps=2.58
 
 * ---- enable and gm-select logic ----------------------------------------------
-* inverters
-XIEP   ENB   EN    VDD   VDD   sky130_fd_pr__pfet_01v8  w=0.84 l=0.5  nf=1 ad=0.24 as=0.24 pd=2.26  ps=2.26
+* ENI = EN or CLK enables the whole IP. A high phase running when EN falls
+* keeps the reference, this mirror and the squarer biased until CLK's own
+* falling edge; the squarer then holds CLK low in power-down, so ENI stays low.
+* NOR to ENB; L = 0.5 um against leakage at ff, 70 C
+XIEP   EP    EN    VDD   VDD   sky130_fd_pr__pfet_01v8  w=0.84 l=0.5  nf=1 ad=0.24 as=0.24 pd=2.26  ps=2.26
+XICP   ENB   CLK   EP    VDD   sky130_fd_pr__pfet_01v8  w=0.84 l=0.5  nf=1 ad=0.24 as=0.24 pd=2.26  ps=2.26
 XIEN   ENB   EN    VSS   VSS   sky130_fd_pr__nfet_01v8  w=0.42 l=0.5  nf=1 ad=0.12 as=0.12 pd=1.42  ps=1.42
+XICN   ENB   CLK   VSS   VSS   sky130_fd_pr__nfet_01v8  w=0.42 l=0.5  nf=1 ad=0.12 as=0.12 pd=1.42  ps=1.42
+* ENI driver: sources the reference's start-up kick, up to 3 uA, within 30 mV
+XIDP   ENI   ENB   VDD   VDD   sky130_fd_pr__pfet_01v8  w=2    l=0.5  nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58
+XIDN   ENI   ENB   VSS   VSS   sky130_fd_pr__nfet_01v8  w=0.42 l=0.5  nf=1 ad=0.12 as=0.12 pd=1.42  ps=1.42
 XI1P   GM1B  GM1   VDD   VDD   sky130_fd_pr__pfet_01v8  w=0.84 l=0.5  nf=1 ad=0.24 as=0.24 pd=2.26  ps=2.26
 XI1N   GM1B  GM1   VSS   VSS   sky130_fd_pr__nfet_01v8  w=0.42 l=0.5  nf=1 ad=0.12 as=0.12 pd=1.42  ps=1.42
 XI0P   GM0B  GM0   VDD   VDD   sky130_fd_pr__pfet_01v8  w=0.84 l=0.5  nf=1 ad=0.24 as=0.24 pd=2.26  ps=2.26
 XI0N   GM0B  GM0   VSS   VSS   sky130_fd_pr__nfet_01v8  w=0.42 l=0.5  nf=1 ad=0.12 as=0.12 pd=1.42  ps=1.42
 
 * power down: mirror and cascode gates to VDD, input node to VSS
-XOFG   PG    EN    VDD   VDD   sky130_fd_pr__pfet_01v8  w=0.42 l=0.5  nf=1 ad=0.12 as=0.12 pd=1.42  ps=1.42
-XOFC   PC    EN    VDD   VDD   sky130_fd_pr__pfet_01v8  w=0.42 l=0.5  nf=1 ad=0.12 as=0.12 pd=1.42  ps=1.42
+XOFG   PG    ENI   VDD   VDD   sky130_fd_pr__pfet_01v8  w=0.42 l=0.5  nf=1 ad=0.12 as=0.12 pd=1.42  ps=1.42
+XOFC   PC    ENI   VDD   VDD   sky130_fd_pr__pfet_01v8  w=0.42 l=0.5  nf=1 ad=0.12 as=0.12 pd=1.42  ps=1.42
 XOFI   IREF  ENB   VSS   VSS   sky130_fd_pr__nfet_01v8  w=0.42 l=1    nf=1 ad=0.12 as=0.12 pd=1.42  ps=1.42
 
 * GM1 group cascode gate: PC or VDD
@@ -90,7 +98,8 @@ XCR    IRF   PC    R2    VDD   sky130_fd_pr__pfet_01v8  w=4    l=1    nf=1 ad=1.
 * ---- estimated wire loads ---------------------------------------------------
 * Minimum-width met1 with its neighbours, about 0.1 fF/um, over the block's
 * estimated routes: gate lines along the 17 mirror units about 80 um, each
-* output to its block about 100 um, the input from the reference 50 um.
+* output to its block about 100 um, the inputs from the reference and the
+* squarer 50 um.
 CWPG   PG    VSS   8f
 CWPC   PC    VSS   8f
 CWPC1  PC1   VSS   4f
@@ -100,6 +109,8 @@ CWIXO  IXO   VSS   10f
 CWISQ  ISQ   VSS   10f
 CWIRF  IRF   VSS   10f
 CWENB  ENB   VSS   3f
+CWENI  ENI   VSS   10f
+CWCLK  CLK   VSS   5f
 CWGM1B GM1B  VSS   2f
 CWGM0B GM0B  VSS   2f
 

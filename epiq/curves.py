@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import deck, ngspice, report
+from . import iref, ngspice, report
 from .measure import MeasureError, mean_between
 from .waves import read_wrdata
 
@@ -33,16 +33,8 @@ AGREE = 0.01
 # ---- decks -------------------------------------------------------------------
 
 def circuit(env, vdd, supply=None):
-    """The whole IP with an ammeter between the reference and the bias block, and the crystal board."""
-    return f"""{deck.includes(env['SIGNOFF_HEADER'], env['SIGNOFF_NETLIST'])}
-{deck.pins(vdd, supply=supply)}
-XREF     vdd 0 en iref_ref pg pg epiq_ref
-VAMP     iref_ref iref 0
-XBIAS    vdd 0 en gm1 gm0 iref xout isq irf epiq_bias
-XCORE    vdd 0 xin xout irf epiq_pierce
-XSQ      vdd 0 en xin isq clk epiq_squarer
-XBOARD   xin xout vpad 0 xtal_board
-.save i(vamp)"""
+    """The iref bench's circuit: the whole IP with an ammeter on IREF, and the crystal board."""
+    return iref.circuit(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], vdd, supply)
 
 
 def sweep_deck(env):

@@ -59,7 +59,8 @@ def figures(data, vdd, period):
 
     running = data["running"]
     rises, falls = crossings(t, running, 0.5 * vdd, "rise"), crossings(t, running, 0.5 * vdd, "fall")
-    phases, releases, short, high_at_enable, cut = [], [], 0, 0, 0
+    en_falls = crossings(t, data["en"], 0.5 * vdd, "fall")
+    phases, releases, short, high_at_enable, continued = [], [], 0, 0, 0
     for rise, fall in windows:
         up, down = rises[(rises > rise) & (rises < fall)], falls[(falls > rise) & (falls < fall)]
         edges = np.sort(np.concatenate((up, down)))
@@ -67,17 +68,37 @@ def figures(data, vdd, period):
             raise MeasureError(f"the running crystal's clock rises {up.size} times in the window from "
                                f"{1e6 * rise:.1f} us, fewer than {LEAST_CYCLES + 1}: no clock to judge")
         releases.append(up[0] - rise)
-        high_at_enable += int(edges[0] != up[0])
+        if edges[0] != up[0]:
+            # CLK is high as EN rises: a fault if it fell while EN was low,
+            # the running phase carried on if the IP never stopped
+            gap = en_falls[en_falls < rise]
+            stopped = gap.size and (np.interp(gap[-1], t, running) <= 0.5 * vdd or
+                                    np.any((falls > gap[-1]) & (falls < rise)))
+            high_at_enable += int(bool(stopped))
+            continued += int(not stopped)
         steps = np.diff(edges)
         phases.extend(steps)
         short += int(np.count_nonzero(steps < SHORT * period))
-        if fall < t[-1]:
-            cut += int(np.interp(fall - 5e-9, t, running) > 0.5 * vdd)
         glitch_count += glitches(t, running, vdd, edges, rise, fall)
+
+    # a high phase running as EN falls is judged whole: from its rise to CLK's
+    # next fall, which a clean stop leaves at the phase's natural end
+    high_at_disable, cut = 0, 0
+    for fall in en_falls:
+        if fall >= t[-1] or np.interp(fall, t, running) <= 0.5 * vdd:
+            continue
+        high_at_disable += 1
+        before, after = rises[rises < fall], falls[falls > fall]
+        if not before.size or not after.size:
+            cut += 1
+            continue
+        phases.append(after[0] - before[-1])
+        cut += int(after[0] - before[-1] < SHORT * period)
 
     values |= {"short_phases": short, "clk_high_at_enable": high_at_enable, "clk_glitches": glitch_count,
                "phases_judged": len(phases), "shortest_phase_pct": 100 * min(phases) / period,
-               "release_max_us": 1e6 * max(releases), "cut_at_disable": cut}
+               "release_max_us": 1e6 * max(releases), "high_at_disable": high_at_disable,
+               "cut_at_disable": cut, "continued_through_disable": continued}
     return values
 
 

@@ -29,17 +29,22 @@ def supply(vdd):
     return "pwl(" + " ".join(f"{t:g} {v:g}" for t, v in points) + ")"
 
 
+def circuit(header, netlist, vdd, supply=None):
+    """The whole IP wired as its top level, an ammeter between the reference and the bias block, and the crystal board."""
+    return f"""{deck.includes(header, netlist)}
+{deck.pins(vdd, supply=supply)}
+XREF     vdd 0 eni iref_ref pg pg epiq_ref
+VAMP     iref_ref iref 0
+XBIAS    vdd 0 en clk gm1 gm0 iref xout isq irf eni epiq_bias
+XCORE    vdd 0 xin xout irf epiq_pierce
+XSQ      vdd 0 eni xin isq clk epiq_squarer
+XBOARD   xin xout vpad 0 xtal_board
+.save i(vamp)"""
+
+
 def write_deck(title, header, netlist, vdd):
     return f"""* {title}
-{deck.includes(header, netlist)}
-{deck.pins(vdd, supply=supply(vdd))}
-XREF     vdd 0 en iref_ref pg pg epiq_ref
-VAMP     iref_ref iref 0
-XBIAS    vdd 0 en gm1 gm0 iref xout isq irf epiq_bias
-XCORE    vdd 0 xin xout irf epiq_pierce
-XSQ      vdd 0 en xin isq clk epiq_squarer
-XBOARD   xin xout vpad 0 xtal_board
-.save i(vamp)
+{circuit(header, netlist, vdd, supply(vdd))}
 .control
 set wr_singlescale
 set wr_vecnames

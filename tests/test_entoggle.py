@@ -29,13 +29,18 @@ def pulses(t, spans, edge=2e-9):
     return VDD * level
 
 
-def clock_spans(release, duty=0.5, windows=WINDOWS):
-    """High spans of a clock that first rises release after each EN rise, and stops low as EN falls."""
+def clock_spans(release, duty=0.5, windows=WINDOWS, clean_stop=False):
+    """High spans of a clock that first rises release after each EN rise.
+
+    As EN falls the clock goes low at once, or with clean_stop finishes its
+    running high phase first.
+    """
     spans = []
     for rise, fall in windows:
         start = rise + release
         while start < fall:
-            spans.append((start, min(start + duty * PERIOD, fall + NOR_DELAY)))
+            end = start + duty * PERIOD
+            spans.append((start, end if clean_stop else min(end, fall + NOR_DELAY)))
             start += PERIOD
     return spans
 
@@ -51,7 +56,7 @@ def record(running, still=(), windows=WINDOWS):
 
 def test_a_clean_restart_gives_no_fault():
     release = 7.3 * PERIOD
-    values = entoggle.figures(record(clock_spans(release, duty=0.47)), VDD, PERIOD)
+    values = entoggle.figures(record(clock_spans(release, duty=0.47, clean_stop=True)), VDD, PERIOD)
     assert values["windows"] == 2
     assert values["clk_edges_still"] == 0
     assert values["short_phases"] == 0
@@ -113,6 +118,31 @@ def test_a_high_phase_cut_by_disable_is_counted_apart(shift, cut):
     and 6.5 us into one in the second, in its high phase."""
     values = entoggle.figures(record(clock_spans(4 * PERIOD + shift)), VDD, PERIOD)
     assert values["cut_at_disable"] == cut
+    assert values["short_phases"] == 0
+
+
+@pytest.mark.parametrize("shift", [0.0, 5e-6])
+def test_a_high_phase_that_runs_to_its_end_after_disable_is_no_cut(shift):
+    values = entoggle.figures(record(clock_spans(4 * PERIOD + shift, clean_stop=True)), VDD, PERIOD)
+    assert values["cut_at_disable"] == 0
+    assert values["high_at_disable"] == (2 if shift else 1)
+    assert values["shortest_phase_pct"] == pytest.approx(50.0, abs=0.1)
+
+
+def test_a_clock_running_on_through_a_short_enable_pulse_is_no_fault():
+    """EN low for 2 us inside a high phase: the IP does not stop, and CLK carries on."""
+    spans = []
+    start = 120e-6 + 4 * PERIOD
+    while start < 2000e-6:
+        spans.append((start, start + 0.5 * PERIOD))
+        start += PERIOD
+    fall = next(a for a, b in spans if b > 900e-6) + 0.1 * PERIOD
+    windows = [(120e-6, fall), (fall + 2e-6, 2000e-6)]
+    data = record(spans, windows=windows)
+    values = entoggle.figures(data, VDD, PERIOD)
+    assert values["clk_high_at_enable"] == 0
+    assert values["continued_through_disable"] == 1
+    assert values["cut_at_disable"] == 0
     assert values["short_phases"] == 0
 
 
