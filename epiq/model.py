@@ -487,12 +487,12 @@ def port_parameters(folder, v_xin):
 
 
 def wake_time(folder, v_xin):
+    """Time from the EN edge until XIN stays within 5 mV of its operating point v_xin."""
     data = read_wrdata(folder / "wake.txt", ["xin"])
-    t, xin = data["scale"], data["xin"]
-    final = float(np.mean(xin[t >= t[-1] - 0.1e-3]))
-    if abs(final - v_xin) > WAKE_BAND:
-        raise MeasureError(f"XIN ends the wake run at {final:.4f} V, not within 5 mV of its bias {v_xin:.4f} V")
-    return settling_time(t, xin, WAKE_BAND, start=WAKE_EDGE, final=final)
+    try:
+        return settling_time(data["scale"], data["xin"], WAKE_BAND, start=WAKE_EDGE, final=v_xin)
+    except MeasureError as fault:
+        raise MeasureError(f"the Pierce bias does not wake to within 5 mV of {v_xin:.4f} V: {fault}") from None
 
 
 def noise_at_xin(folder):
