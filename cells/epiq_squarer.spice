@@ -16,12 +16,51 @@ XMD4  ISQ   ISQ   VSS   VSS   sky130_fd_pr__nfet_01v8  w=1    l=4    nf=1 ad=0.2
 * power-down clamps
 XMDOFF ISQ  ENB   VSS   VSS   sky130_fd_pr__nfet_01v8  w=0.42 l=0.5  nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMPOFF PB   EN    VDD   VDD   sky130_fd_pr__pfet_01v8  w=0.42 l=0.5  nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMGOFF PASSGATE EN VDD VDD   sky130_fd_pr__pfet_01v8  w=0.42 l=0.5  nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * turn-round leg, one NMOS unit into 3 PMOS units (4.2 nA each)
 XMT   PB    ISQ   VSS   VSS   sky130_fd_pr__nfet_01v8  w=1    l=4    nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMB1  PB    PB    VDD   VDD   sky130_fd_pr__pfet_01v8  w=1    l=4    nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMB2  PB    PB    VDD   VDD   sky130_fd_pr__pfet_01v8  w=1    l=4    nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMB3  PB    PB    VDD   VDD   sky130_fd_pr__pfet_01v8  w=1    l=4    nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ------------------------------------------------------------------------------
+* quiet copy of PB for the first stage's loads
+* ------------------------------------------------------------------------------
+* Mirrored at 24 units, the turn-round leg's noise on PB would set the jitter.
+* PBQUIET follows PB through XMPASS1 and XMPASS2 at V_DS = 0, whose gates sit
+* one NMOS V_GS above PB at the current of XMSRC, so that their channel is
+* about 20 U_T / I(XMSRC) = 0.4 GOhm at every corner: with XCQ and the load
+* gates the corner is near 1 kHz, where the period weighting drops the noise.
+* 1.2 nA at tt; narrow for a small current
+XMSRC PASSGATE PB   VDD   VDD   sky130_fd_pr__pfet_01v8  w=0.42 l=16   nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* gate bias, diode on PB
+XMPG  PASSGATE PASSGATE PB VSS  sky130_fd_pr__nfet_01v8  w=1    l=4    nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* pass devices, each a tenth of XMPG's W/L
+XMPASS1 PASSMID PASSGATE PB VSS sky130_fd_pr__nfet_01v8  w=0.42 l=16   nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMPASS2 PBQUIET PASSGATE PASSMID VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* 0.3 pF to VDD, so that supply steps reach gate and source alike
+XCQ   PBQUIET VDD   sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+
+* The pass devices alone would slew PBQUIET by 0.85 V at 0.1 nA after EN, so
+* a switch joins PBQUIET to PB until TIMER, charged from PB, passes its
+* inverter's threshold, some 50 us after PB comes up at tt. At a DC operating
+* point TIMER sits at VDD and the switch is open, as in steady oscillation.
+* four units in series, about 1.4 nA
+XMTM1 TM1   PB    VDD   VDD   sky130_fd_pr__pfet_01v8  w=1    l=4    nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMTM2 TM2   PB    TM1   VDD   sky130_fd_pr__pfet_01v8  w=1    l=4    nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMTM3 TM3   PB    TM2   VDD   sky130_fd_pr__pfet_01v8  w=1    l=4    nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMTM4 TIMER PB    TM3   VDD   sky130_fd_pr__pfet_01v8  w=1    l=4    nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 0.1 pF
+XCT   TIMER VSS   sky130_fd_pr__cap_mim_m3_1 w=7  l=7
+* emptied in power-down
+XMTR  TIMER ENB   VSS   VSS   sky130_fd_pr__nfet_01v8  w=0.42 l=0.5  nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* START high until TIMER is up; L = 2 um limits the crowbar of the slow ramp
+XMSP  START TIMER VDD   VDD   sky130_fd_pr__pfet_01v8  w=0.42 l=2    nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMSN  START TIMER VSS   VSS   sky130_fd_pr__nfet_01v8  w=0.42 l=2    nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* switch, both kinds for every corner's PB
+XMWN  PBQUIET START PB  VSS   sky130_fd_pr__nfet_01v8  w=0.42 l=0.5  nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMWP  PBQUIET TIMER PB  VDD   sky130_fd_pr__pfet_01v8  w=0.42 l=0.5  nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * ------------------------------------------------------------------------------
 * replica of the first stage, input tied to output
@@ -40,12 +79,13 @@ XMRN  REP   REP   VSS   VSS   sky130_fd_pr__nfet_01v8  w=2    l=2    nf=1 ad=0.5
 * ------------------------------------------------------------------------------
 * input coupling and bias
 * ------------------------------------------------------------------------------
-* 0.51 pF, top plate on IN so that the bottom plate's substrate load sits on XIN
-XCC   IN    XIN   sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+* 1.0 pF, top plate on IN so that the bottom plate's substrate load sits on XIN;
+* against the follower's noise current into IN and the eight input gates
+XCC   IN    XIN   sky130_fd_pr__cap_mim_m3_1 w=22.6 l=22.6
 * IN is biased by a unity-gain follower of REP whose tail current bounds its
 * time constant at every corner. Its output current saturates at +-ITAIL, an
 * odd function of IN - REP, so a symmetric swing leaves the mean of IN on REP.
-* With a swing A it settles as pi*A*C_IN/(2*ITAIL), about 0.17 ms at 0.27 V.
+* With a swing A it settles as pi*A*C_IN/(2*ITAIL), about 0.35 ms at 0.27 V.
 * tail: four PB units in series, ITAIL = 1.4 nA at tt
 XMF1  TF1   PB    VDD   VDD   sky130_fd_pr__pfet_01v8  w=1    l=4    nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMF2  TF2   PB    TF1   VDD   sky130_fd_pr__pfet_01v8  w=1    l=4    nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -61,17 +101,51 @@ XMFO  IN    FD    VSS   VSS   sky130_fd_pr__nfet_01v8  w=2    l=8    nf=1 ad=0.5
 * ------------------------------------------------------------------------------
 * first stage: NMOS common source, starved PMOS load
 * ------------------------------------------------------------------------------
-* weak inversion at 8 to 12.5 nA; 4 um2, sigma(VT) 1.7 mV, gate well below Cc
-XMI   OUT1  IN    VSS   VSS   sky130_fd_pr__nfet_01v8  w=2    l=2    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* load 2 units
-XML1  OUT1  PB    VDD   VDD   sky130_fd_pr__pfet_01v8  w=1    l=4    nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XML2  OUT1  PB    VDD   VDD   sky130_fd_pr__pfet_01v8  w=1    l=4    nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* hysteresis: a third unit while OUT1 is high, nUT*ln(3/2) ~ 17 mV
-XML4  LH    PB    VDD   VDD   sky130_fd_pr__pfet_01v8  w=1    l=4    nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMLS  OUT1  OUT2  LH    VDD   sky130_fd_pr__pfet_01v8  w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* Eight times the first cut's stage and current. OUT1's noise over the gain is
+* about kT/C of OUT1, so OUT1 carries about ten times the first cut's 9 fF,
+* and its rising edge, which the loads alone drive, slews a fifth slower.
+* weak inversion at 67 to 100 nA; eight units of 4 um2, sigma(VT) 1.7 mV each
+XMI1  OUT1  IN    VSS   VSS   sky130_fd_pr__nfet_01v8  w=2    l=2    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMI2  OUT1  IN    VSS   VSS   sky130_fd_pr__nfet_01v8  w=2    l=2    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMI3  OUT1  IN    VSS   VSS   sky130_fd_pr__nfet_01v8  w=2    l=2    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMI4  OUT1  IN    VSS   VSS   sky130_fd_pr__nfet_01v8  w=2    l=2    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMI5  OUT1  IN    VSS   VSS   sky130_fd_pr__nfet_01v8  w=2    l=2    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMI6  OUT1  IN    VSS   VSS   sky130_fd_pr__nfet_01v8  w=2    l=2    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMI7  OUT1  IN    VSS   VSS   sky130_fd_pr__nfet_01v8  w=2    l=2    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMI8  OUT1  IN    VSS   VSS   sky130_fd_pr__nfet_01v8  w=2    l=2    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* load 16 units, on the quiet bias
+XML1  OUT1  PBQUIET VDD VDD   sky130_fd_pr__pfet_01v8  w=1    l=4    nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XML2  OUT1  PBQUIET VDD VDD   sky130_fd_pr__pfet_01v8  w=1    l=4    nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XML3  OUT1  PBQUIET VDD VDD   sky130_fd_pr__pfet_01v8  w=1    l=4    nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XML4  OUT1  PBQUIET VDD VDD   sky130_fd_pr__pfet_01v8  w=1    l=4    nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XML5  OUT1  PBQUIET VDD VDD   sky130_fd_pr__pfet_01v8  w=1    l=4    nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XML6  OUT1  PBQUIET VDD VDD   sky130_fd_pr__pfet_01v8  w=1    l=4    nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XML7  OUT1  PBQUIET VDD VDD   sky130_fd_pr__pfet_01v8  w=1    l=4    nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XML8  OUT1  PBQUIET VDD VDD   sky130_fd_pr__pfet_01v8  w=1    l=4    nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XML9  OUT1  PBQUIET VDD VDD   sky130_fd_pr__pfet_01v8  w=1    l=4    nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XML10 OUT1  PBQUIET VDD VDD   sky130_fd_pr__pfet_01v8  w=1    l=4    nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XML11 OUT1  PBQUIET VDD VDD   sky130_fd_pr__pfet_01v8  w=1    l=4    nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XML12 OUT1  PBQUIET VDD VDD   sky130_fd_pr__pfet_01v8  w=1    l=4    nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XML13 OUT1  PBQUIET VDD VDD   sky130_fd_pr__pfet_01v8  w=1    l=4    nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XML14 OUT1  PBQUIET VDD VDD   sky130_fd_pr__pfet_01v8  w=1    l=4    nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XML15 OUT1  PBQUIET VDD VDD   sky130_fd_pr__pfet_01v8  w=1    l=4    nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XML16 OUT1  PBQUIET VDD VDD   sky130_fd_pr__pfet_01v8  w=1    l=4    nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* hysteresis: eight more units while OUT1 is high, nUT*ln(3/2) ~ 17 mV
+XMH1  LH    PBQUIET VDD VDD   sky130_fd_pr__pfet_01v8  w=1    l=4    nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMH2  LH    PBQUIET VDD VDD   sky130_fd_pr__pfet_01v8  w=1    l=4    nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMH3  LH    PBQUIET VDD VDD   sky130_fd_pr__pfet_01v8  w=1    l=4    nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMH4  LH    PBQUIET VDD VDD   sky130_fd_pr__pfet_01v8  w=1    l=4    nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMH5  LH    PBQUIET VDD VDD   sky130_fd_pr__pfet_01v8  w=1    l=4    nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMH6  LH    PBQUIET VDD VDD   sky130_fd_pr__pfet_01v8  w=1    l=4    nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMH7  LH    PBQUIET VDD VDD   sky130_fd_pr__pfet_01v8  w=1    l=4    nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMH8  LH    PBQUIET VDD VDD   sky130_fd_pr__pfet_01v8  w=1    l=4    nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMLS  OUT1  OUT2  LH    VDD   sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 * clamp: OUT1 tops out near 0.8 V, so it swings about as far above REP as
-* below it and both edges reach the second stage after similar delays
-XMCL  VSS   VSS   OUT1  OUT1  sky130_fd_pr__pfet_01v8  w=0.42 l=1    nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* below it and both edges reach the second stage after similar delays;
+* eight times the first cut's width for eight times its current
+XMCL  VSS   VSS   OUT1  OUT1  sky130_fd_pr__pfet_01v8  w=3.36 l=1    nf=1 ad=0.97 as=0.97 pd=7.3  ps=7.3
+* 58 fF: OUT1's noise, kT/C over the stage's gain, is the jitter's largest part
+XCO   OUT1  VSS   sky130_fd_pr__cap_mim_m3_1 w=5  l=5
 * held low in power-down
 XMLOFF OUT1 ENB   VSS   VSS   sky130_fd_pr__nfet_01v8  w=0.42 l=0.5  nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
@@ -186,9 +260,9 @@ XMO4  CLK   NR    VSS   VSS   sky130_fd_pr__nfet_01v8  w=0.5  l=0.15 nf=1 ad=0.1
 * Route length on a floorplan of about 50 x 40 um times 0.1 fF/um: metal1 at
 * its 0.14 um minimum width has 0.085 fF/um to substrate in the kit's
 * extraction rules (25.8 aF/um2 area, 40.6 aF/um each edge), plus a share of
-* its neighbours. XIN also carries Cc's bottom plate, 3.3 fF of metal3 to
+* its neighbours. XIN also carries Cc's bottom plate, 6.3 fF of metal3 to
 * substrate (12.4 aF/um2). Series stacks share diffusion and get no wire.
-CWXIN   XIN   VSS   4.3f
+CWXIN   XIN   VSS   7.3f
 CWIN    IN    VSS   2f
 CWREP   REP   VSS   2f
 CWPB    PB    VSS   8f
@@ -197,7 +271,11 @@ CWEN    EN    VSS   4f
 CWENB   ENB   VSS   5f
 CWTAIL  TAIL  VSS   1f
 CWFD    FD    VSS   1f
-CWOUT1  OUT1  VSS   1.5f
+CWOUT1  OUT1  VSS   3f
+CWPBQ   PBQUIET VSS 3f
+CWPASS  PASSGATE VSS 1f
+CWTIMER TIMER VSS   1f
+CWSTART START VSS   1f
 CWOUT2  OUT2  VSS   1.5f
 CWOUT3  OUT3  VSS   1.5f
 CWOUT4  OUT4  VSS   4f

@@ -118,3 +118,78 @@ The reference's start-up kick is fed from the EN pin, which therefore sources 1 
 about 3 uA for a few tens of microseconds at each start. After EN rises, CLK stays
 low for the squarer's ready count, 5 to 10 clock cycles, and first rises 194 to 305 us
 after EN with the crystal running (entoggle).
+
+## 6. Squarer noise and period jitter
+
+The model's jitter row reads the noise of the squarer's first-stage output OUT1 in a
+`.noise` run of the whole IP on the crystal board with the motional branch removed,
+refers it to XIN by the gain from XIN to OUT1 at 32.768 kHz, and weights it by the part
+that a period does not repeat. In the first cut it gave 9.85 ns at tt and 12.34 ns at
+ff_hot. Per device, from plain ngspice copies of the model's noise deck at tt with one
+summary point per frequency, the input device XMI gave 53 % of the weighted noise
+power, its loads 15 %, the turn-round leg and the bias block's ISQ leg feeding PB about
+20 %, and the follower on IN about 10 %. Thermal noise dominates: 1/f noise is under
+3 % of XMI's share. At the model's operating point the first stage rests on one
+side of its hysteresis, with OUT1 on the clamp near 0.7 to 0.8 V, so the gain that the
+row divides by (5 to 8) is set by the clamp, and the noise over it is about kT/C of
+OUT1 (9 fF) over that gain.
+
+The design now has a first stage of eight times the first cut's current on about ten
+times its capacitance (a 58 fF MIM capacitor on OUT1), a 1.0 pF coupling capacitor,
+and first-stage loads on PBQUIET, a copy of PB filtered near 1 kHz. The first stage's
+gain from XIN to OUT1 at the operating point is 6.69, 7.88, 5.45 and 5.31 at tt,
+ss_cold, ss_hot and ff_hot (scratch); it was 7.62, 8.51, 4.72 and 6.29, the ss_hot
+figure with the stage resting in its low state. The table gives the figures of
+`signoff sim signoff/epiq.toml BENCH --corner CORNER` on the schematic of the squarer
+and the bias mirror with the reference and Pierce stage extracted. The first cut's
+sqduty figures come from the same bench on a copy of the tree with the first-cut
+squarer, and its osc figures from the datasheet.
+
+| figure | bench | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| jitter_ns, first cut | model | 9.85 | 8.73 | 10.71 | 12.34 |
+| v_n_uv, first cut | model | 423.0 | 372.3 | 451.4 | 513.5 |
+| jitter_ns | model | 3.42 | 2.82 | 3.78 | 4.53 |
+| v_n_uv | model | 146.3 | 119.5 | 158.5 | 187.7 |
+| duty (%), first cut (datasheet) | osc | 49.54 | 48.8 | 48.84 | 50.93 |
+| duty (%) | osc | 48.57 | 47.28 |  |  |
+| idd (nA), first cut (datasheet) | osc | 510.4 |  |  |  |
+| idd (nA) | osc | 582.3 | 503.8 |  |  |
+| duty at 80, 120, 250 mV (%) | sqduty | 49.22, 49.57, 50.07 | 47.68, 48.20, 48.75 | 48.87, 49.13, 49.52 | 52.91, 52.64, 52.51 |
+| duty at 80, 120, 250 mV (%), first cut | sqduty | 49.70, 50.21, 51.07 | 49.00, 49.52, 50.31 | 48.97, 49.57, 50.43 | 52.31, 52.28, 52.66 |
+| squarer supply (nA) | sqduty | 190.5 | 163.2 | 184.0 | 244.4 |
+| squarer supply (nA), first cut | sqduty | 116.8 | 103.5 | 108.0 | 161.4 |
+
+Two attempts were made. The first used a stage of six times the first cut's current
+and gave 3.46, 2.86, 3.83 and 4.58 ns at tt, ss_cold, ss_hot and ff_hot, idd 561.4 nA
+at tt, but a duty of 46.79 % at ss_cold (osc) and 47.21 % at 80 mV (sqduty), outside
+the plan's 50 +- 3 %. The second, kept, adds two units to the stage for a faster rising
+edge on the same capacitance. The failures met on the way are these; the ones marked
+scratch come from plain ngspice copies of the model's noise deck at the corner, the
+others from the benches named.
+
+| case | cause | fix |
+|---|---|---|
+| jitter 9.85 ns at tt and 12.34 ns at ff_hot (model) | OUT1's noise is about kT/C of 9 fF over the clamp-set gain; XMI at 10 nA is half of it | the first stage scaled in current with a MIM capacitor on OUT1: 4 times with 30 fF gave 6.5 ns at tt (scratch) |
+| scaling the stage 8 times left 4.8 ns at tt and 205 uV (scratch) | PB's noise, chiefly the turn-round device XMT's, reaches the loads with the mirror's gain of 8/3 and grows as fast as the stage; more turn-round current does not help, since the mirrored noise is set by PB's capacitance alone | the first stage's loads on PBQUIET, a copy of PB through a channel of about 0.4 GOhm with 0.3 pF |
+| a pass gate with its gates on the rails did not filter at ff_hot and left PBQUIET floating at ss_cold (scratch) | its resistance follows V(PB) against each device's threshold: a few MOhm at ff_hot, the PMOS off at ss_cold, where PB is 0.72 V | the pass device is biased from a diode on PB, so that it conducts its bias current over U_T at every corner |
+| with a PMOS pass device biased one V_SG below PB, the first stage rested in its low state at ss_cold with a gain of 0.47 (scratch), which the model refuses | that gate would sit below VSS at ss_cold; clipped at 0 V it left the pass device at 43 GOhm and simulator leakage lifted PBQUIET 37 mV above PB | an NMOS pass device whose gate sits one V_GS above PB (XMPG fed by XMSRC) |
+| the pass device's own noise, 113 uV of the total (scratch) | its kT/C on PBQUIET spreads up to a corner of about 30 kHz | pass devices at a tenth of XMPG's W/L, two in series, and a 0.3 pF MIM capacitor: corner near 1 kHz |
+| the follower's noise, 130 uV at tt with the scaled stage (scratch) | its output noise current into IN, filtered only by IN's capacitance | Cc 0.51 to 1.0 pF; IN now settles in 1068 to 1434 us after a 100 mV step over the four corners (sqduty), 519 to 732 us before |
+| no clock in entoggle's first enabled window (tt) | through the pass device PBQUIET slewed from VDD at 0.1 nA, 0.3 V/ms, after EN | a switch joins PBQUIET to PB until TIMER, charged from PB, turns its inverter, some 50 us after PB comes up; at a DC point TIMER is at VDD and the switch open |
+| duty 47.9 % at 80 mV and tt with 80 fF on OUT1 (sqduty) | the load current charges OUT1 over about 0.45 V for the rising edge, and the delay grows with the capacitance | 58 fF |
+| duty 46.79 % at ss_cold (osc) with the six-fold stage | the same rising delay, longest at ss_cold's low current | eight units in the first stage: 47.28 % |
+
+With the kept design, quiet gives no clock edge at the four corners, and entoggle gives
+no edge with the crystal still and no phase under 40 % of a period (shortest 46.43 % at
+tt and 46.04 % at ss_cold, after releases of 214 and 255 us).
+
+What is left: at 80 mV sqduty reads its duty 62 us after the start while IN still
+settles, twice as slowly as before, so that its figures at ss_cold and ff_hot differ from
+the settled ones. A 1.5 ms run of sqduty's deck at 80 mV with the six-fold stage gave
+53.11 % at the start and 52.37 to 52.39 % from 300 us on at ff_hot, and 47.06 % then
+46.06 % at ss_cold. The duty at ss_cold is 1.5 % below the first cut's on the osc bench.
+The squarer takes 74 nA more at tt. A `.noise` run of single devices at 10 nA and tt
+(W from 0.42 to 8 um, L from 0.5 to 8 um) gives the kit's nfet_01v8 a drain noise of
+1.6 times 2qI and its pfet_01v8 0.43 times 2qI, below full shot noise, so the NMOS
+devices lead the noise and a PMOS device's share is likely understated.
