@@ -46,6 +46,22 @@ unless the line says otherwise, and the layout rows come from
 | a narrow replica would not track Mn | Rf depends exponentially on V(XIN) - V(IRF), and a 0.42 um device carries another threshold than Mn | MD and MS are built of Mn's own W = 2.5 um, L = 1 um units, eight in series: V(IRF) tracks V(XIN) within 7 mV at every corner |
 | IXO = 8.45 IREF and ISQ = 2.11 IREF at tt, not 8 and 2 (plain ngspice, whole IP with ammeters in the bias outputs) | the input diode MNI works at V_DS = 0.45 V and the sinks MN2 and MN3 at about 0.9 V, and the L = 4 um devices still show DIBL | each of the three NMOS legs is a self-cascoded unit (W = 4 um, L = 4 um under W = 16 um, L = 1 um): IXO = 8.04 IREF (tt), 8.02 (ss, 0 C, 1.62 V), 8.03 (ss, 70 C, 1.62 V), 8.06 (ff, 70 C, 1.98 V) in the same run; IRF stays at 0.60 IREF, which the stacked pair of short devices sets and which only moves Rf through its replica |
 
+A disable cut a running high phase of CLK short (R8; entoggle, 2 of 2 disables at
+every corner), since EN powered every block down at once. The bias block now makes
+the internal enable ENI = EN or CLK (a NOR and a driver, L = 0.5 um), which the
+reference, the mirror and the squarer take in place of EN: a high phase that runs as
+EN falls ends at its own falling edge, and then the IP powers down and the squarer
+holds CLK low, so ENI stays low. entoggle (`signoff sim signoff/epiq.toml entoggle
+--corner CORNER`, core extracted, on the squarer before its section 6 change) gives
+no phase under 40 % at the four corners; the phases across the two disables last
+46.9 to 51.5 % of a period, and CLK falls 9.0 to 9.8 us after EN. ENI sags at most
+16.5 mV (tt) and 22.0 mV (ff_hot) while it sources the reference's kick, and the
+power-down current is 170 pA at tt and 798 pA at ff_hot, against 166 and 789 pA
+before (scratch decks). At ss_hot the phase across the first disable read 46.9 %
+at the bench's 0.25 us step, where ngspice took the two-state enable to its low
+state in one step 0.6 us early; at 0.1 us it reads 48.99 % (scratch copy of the
+deck).
+
 The Pierce stage was drawn after the first cut (layout/epiq_pierce.tcl). Its failures
 come from `signoff extract` and `signoff run signoff/epiq_pierce.toml`.
 
@@ -106,16 +122,15 @@ extracted.
 |---|---|---|---|
 | steady XIN amplitude 100 to 200 mV | 270.6 (ss_cold) to 299.8 mV (ff_hot) | `make preset`, four corners | drain-limited as R2 says: XOUT's trough reaches 5.3 mV at tt and -0.4 mV at ff_hot, below 50 mV for 11 to 24 % of each period (osc bench). The amplitude is larger than planned because Mn's bias V_GS0 sits at 0.42 to 0.52 V; a lower one waits for the amplitude-regulation loop |
 | regenerative edges <= 10 ns | 8.8 to 24.4 ns over the corners and crossings | sqduty | OUT4 now also drives the ready count's CK inverter, a power-down hold and its wire load; the crowbar that this target was to limit is 0.7 to 2.2 % of the squarer's supply at tt, ss_cold and ss_hot and 17.2 % at ff_hot |
-| squarer static about 4 IREF | 161 nA at ff_hot, 117 nA at tt | sqduty | mostly switching current of the minimum-length NOR (17.2 nA at ff_hot) and the third stage (9.8 nA), plus the follower's 1.4 nA tail |
-| squarer input noise <= 70 uV rms | about 200 uV rms at tt, before the follower replaced the pseudo-resistor | .noise of the first stage at its threshold, plain ngspice, first cut | the follower adds noise at IN, about 0.2 uV/sqrt(Hz) by estimate, not simulated; the model will give the jitter row's figure |
+| squarer static about 4 IREF | 190.5 nA at tt, 244.4 nA at ff_hot | sqduty | the first stage now runs at eight times its first current for the stretch jitter row (section 6); before that, 116.8 and 161.4 nA, mostly switching current of the minimum-length NOR (17.2 nA at ff_hot) and the third stage (9.8 nA), plus the follower's 1.4 nA tail |
+| squarer input noise <= 70 uV rms | 119.5 to 187.7 uV rms at XIN over the corners, weighted by the part a period does not repeat | model bench (section 6) | the jitter row's limit of 5 ns is met (2.82 to 4.53 ns) at the model's steady amplitude of about 290 mV, larger than the budget's 120 mV |
 | reference start-up <= 200 us at ss_cold | 340.6 us (supply), 335.7 us (EN), core extracted; 331 and 325 us on the schematic | `signoff run signoff/epiq.toml`; refstart | the slow node is N6, about 5 pF of M6 and M7 gate, made slower by a loop gain of 0.7. The arm stage's kick gate now goes fully to 0 V (about 3 uA), which leaves a longer tail (234 and 298 us before); a kick 3 times weaker gave 345 us, one 2 times stronger 325 us (trial variants, not kept) |
 | start-up re-armed after every supply dip (R7) | dips to about 0.85 to 0.95 V at ss_cold do not fire the kick; recovery alone, worst 456 us at 0.9 V | refdip, ss_cold, schematic | SENSE stays high after such a dip, but the loop keeps at least a quarter of IREF and recovers within 1 ms; a kick that fired lasted only about 2 us, and a weaker sensor left SENSE higher |
 | reference supply about 4 IREF | 126 nA (5 IREF) at tt | refstart | the price of the faster N6 pole and the 3 dB loop margin |
-| no CLK phase shorter than 40 % of a period (R8) | a high phase is cut when EN falls (2 of 2 disables at every corner) | entoggle | CLK goes low as soon as EN falls; a clean stop needs the squarer biased until the next falling edge, which the reference and the mirror do not give once EN is low |
 | IN's mean on REP | +2.9 to +4.9 mV above REP | sqduty, corners and crossings | about 0.4 % of duty; section 3 gives the cause |
 
-The reference's start-up kick is fed from the EN pin, which therefore sources 1 to
-about 3 uA for a few tens of microseconds at each start. After EN rises, CLK stays
+The reference's start-up kick is fed from the internal enable ENI (section 2), which
+the bias block drives from VDD; the EN pin drives gates alone. After EN rises, CLK stays
 low for the squarer's ready count, 5 to 10 clock cycles, and first rises 194 to 305 us
 after EN with the crystal running (entoggle).
 
@@ -193,3 +208,16 @@ The squarer takes 74 nA more at tt. A `.noise` run of single devices at 10 nA an
 (W from 0.42 to 8 um, L from 0.5 to 8 um) gives the kit's nfet_01v8 a drain noise of
 1.6 times 2qI and its pfet_01v8 0.43 times 2qI, below full shot noise, so the NMOS
 devices lead the noise and a PMOS device's share is likely understated.
+
+## 7. Model (epiq/model.py)
+
+The model bench's failures, met while it was built. Figures come from `signoff sim
+signoff/epiq.toml model --corner tt`, core extracted.
+
+| case | cause | fix |
+|---|---|---|
+| every DC point of the held-pin deck fell back to a transient operating point, about 2 s a point | the deck's clock load hung on a net that no copy of the IP drove, so the matrix was singular at that node | the copy whose XIN is driven also drives the clock load: the deck runs in 8 s |
+| the DC sweeps took 1.5 to 4 minutes a gm code, with gmin stepping at each of 575 points | XIN was swept from 0 V to above its bias in 1 mV steps, only to read Mn's bias current at 0 V and two slopes | one point at XIN = 0 V for the bias current, and +-5 mV about the bias for the slopes: about 1 minute a corner for the whole bench |
+| the describing function found no gate bias at an XIN amplitude of 0.29 V | XOUT's swing was iterated from the small-signal stage (1.87 times XIN's), which took XOUT's trough far below VSS, where Mn conducts backwards and the iteration ran away | XOUT's swing is the first consistent one counted up from that of a stage with no gain, and an amplitude at which Gm reaches zero first lies beyond the steady one |
+| jitter 23 ns at tt from 1.0 mV rms of noise | the first stage's output noise was referred to XIN by its gain at each frequency, and the AC coupling makes that gain small below 1 kHz | the output noise is referred by the gain at the crystal's frequency, as an edge moves by the output's noise over the output's slope: 9.8 ns |
+| steady amplitude 295.1 mV against 280.5 mV from the transistors (tt) | the model holds XOUT's mean at XIN's, while in the transistors XOUT's mean sits about 50 mV lower (osc bench, tt: XIN 108.8 to 574.3 mV, XOUT 5.3 to 577.0 mV), so their trough reaches triode at a smaller amplitude | kept and stated; the start-up time moves by ln(295.1 / 280.5) / 15.9 s, 3 ms |

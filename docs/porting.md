@@ -60,8 +60,9 @@ because M2 conducts only with its gate (NG) and its cascode's gate (N6) up. The 
 gives about 2.4 uA into NG and a quarter of that into N6; the weaker N6 leg
 (L = 16 um against 4 um for NG) limits the overshoot of N6 after the loop starts.
 Because the kick is fed from EN, it is disarmed with EN low, and its current is drawn
-from the EN pin. At each start the EN pin therefore sources 1 to about 3 uA for a
-few tens of microseconds, and whatever drives EN must supply it.
+from that port. At the top level the port is the internal enable ENI, which the bias
+block drives from VDD, so the host's EN pin drives gates alone; ENI sources the 1 to
+about 3 uA of each start within 22 mV.
 
 SENSE is the start-up's memory. A small mirror copy of about 0.6 IREF charges it
 once the loop runs, and it then sits at VDD. A 100 fF MIM capacitor holds it low
