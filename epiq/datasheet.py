@@ -294,7 +294,10 @@ bias current IXO = N IREF (N = 4, 6, 8 or 10 from two static pins) comes through
 cascoded PMOS mirror from a resistorless Oguey reference, whose current follows the
 inversion level of its own devices, so Mn's transconductance barely moves with
 temperature and process. A low-current squarer, AC-coupled to XIN and biased from a
-replica of its own first stage, gives a rail-to-rail clock.
+replica of its own first stage, gives a rail-to-rail clock; its first stage's loads
+sit on a filtered copy of their bias, so that the bias's noise does not reach the
+clock's edges. The mirror makes ENI = EN or CLK, on which the reference, the mirror
+and the squarer run, so that a clock phase under way when EN falls ends whole.
 
 The stage's negative resistance seen by the crystal's motional branch is about four
 times the crystal's 70 kohm at every corner, and its amplitude is limited by Mn's
@@ -313,16 +316,16 @@ on the same netlists.
 ## 2. Block diagram
 
 ```
- EN ------+---------------------------+
-          |                           |
-   +------v------+    IREF    +-------v--------+   IXO = N*IREF   +-------------+
+ EN, CLK -----------------------------+
+                                      |  ENI = EN or CLK
+   +-------------+    IREF    +-------v--------+   IXO = N*IREF   +-------------+
    |  epiq_ref   |----------->|   epiq_bias    |----------------->| epiq_pierce |-- XOUT --+
    | Oguey core  |   25 nA    | cascoded mirror|   IRF            | Mn, Rf      |          |
-   | + start-up  |            | N = 4/6/8/10   |----------------->|             |-- XIN --+|
+   | + start-up  |<-- ENI ----| N = 4/6/8/10   |----------------->|             |-- XIN --+|
    +-------------+            +--^---------+---+                  +-------------+         ||
- GM1, GM0 -----------------------+         | ISQ                                  crystal ||
+ GM1, GM0 -----------------------+         | ISQ, ENI                             crystal ||
                                     +------v--------+                           C0, pads, ||
- EN ------------------------------->| epiq_squarer  |<------ XIN through Cc ---- 2x14 pF --+|
+                                    | epiq_squarer  |<------ XIN through Cc ---- 2x14 pF --+|
                                     |               |-----> CLK (rail to rail)             |
                                     +---------------+                          XOUT pin ---+
 ```
@@ -332,7 +335,7 @@ on the same netlists.
 | pin | direction | function |
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V |
-| EN | input | 1 runs the oscillator; 0 powers every branch down and holds CLK at 0 |
+| EN | input | 1 runs the oscillator; 0 lets CLK end its phase low, then powers every branch down and holds CLK at 0; it drives gates only |
 | GM1, GM0 | input, static | Pierce current N IREF, N = 4 + 4 GM1 + 2 GM0; default GM1 = 1, GM0 = 0 (N = 8), at which every row is judged |
 | XIN | analog | crystal input: Pierce gate and squarer input |
 | XOUT | analog | crystal output: Pierce drain |
@@ -358,6 +361,13 @@ bench's clock fitted over every edge (rows osc and osc_tt).
 The small-signal growth rate at tt: the model gives {growth_model} /s; a transistor
 transient of the whole IP started at 3 mV of XIN (the growth bench, `signoff sim
 signoff/epiq.toml growth --corner tt` run by `make datasheet`) gives {growth} /s.
+
+Period jitter (stretch row jitter) is an estimate, sqrt(2) v_n / (2 pi f A), where v_n
+is the noise of the Pierce stage and the squarer's first stage, from ngspice's `.noise`
+at the squarer's first output and referred to XIN by one gain, at f, each frequency
+weighted by the period's (1 - cos 2 pi f / f0). `.noise` is taken at the DC operating
+point, where the squarer's hysteretic first stage rests on one side of its loop; the
+noise at the switching point is not simulated. No transient jitter was measured.
 
 ## 5. Operating conditions
 
@@ -410,8 +420,11 @@ The figures hold for the bench crystal and board (benches/xtal.spice):
 
   CLK stays low after EN rises until the squarer's ready count has seen 5 to 10
   cycles of the crystal's swing, so its first edge starts a whole phase; with the
-  crystal still it gives no edge. When EN falls, CLK goes low at once and can cut a
-  high phase short (an open item, section 10).
+  crystal still it gives no edge. When EN falls, a high phase under way ends whole:
+  ENI = EN or CLK keeps the IP running until CLK falls, at most one half period
+  (about 15 us) later, and then every branch powers down and CLK stays at 0 (the
+  entoggle bench, which no locked row reads; figures in the review table of the
+  design reviews, finding R8).
 - CLK load: characterised with one sky130_fd_sc_hd__inv_2 input plus 20 fF; a larger
   load slows CLK's edges and raises the supply current by f C VDD.
 - Duty at each corner (osc bench):

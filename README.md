@@ -10,16 +10,16 @@ crystal node into a rail-to-rail clock.
 ## 1. Block diagram
 
 ```
- EN ------+---------------------------+
-          |                           |
-   +------v------+    IREF    +-------v--------+   IXO = N*IREF   +-------------+
+ EN, CLK -----------------------------+
+                                      |  ENI = EN or CLK
+   +-------------+    IREF    +-------v--------+   IXO = N*IREF   +-------------+
    |  epiq_ref   |----------->|   epiq_bias    |----------------->| epiq_pierce |-- XOUT --+
    | Oguey core  |   25 nA    | cascoded mirror|   IRF            | Mn, Rf      |          |
-   | + start-up  |            | N = 4/6/8/10   |----------------->|             |-- XIN --+|
+   | + start-up  |<-- ENI ----| N = 4/6/8/10   |----------------->|             |-- XIN --+|
    +-------------+            +--^---------+---+                  +-------------+         ||
- GM1, GM0 -----------------------+         | ISQ                                  crystal ||
+ GM1, GM0 -----------------------+         | ISQ, ENI                             crystal ||
                                     +------v--------+                           C0, pads, ||
- EN ------------------------------->| epiq_squarer  |<------ XIN through Cc ---- 2x14 pF --+|
+                                    | epiq_squarer  |<------ XIN through Cc ---- 2x14 pF --+|
                                     |               |-----> CLK (rail to rail)             |
                                     +---------------+                          XOUT pin ---+
 ```
@@ -31,7 +31,7 @@ The top subcircuit `epiq` (cells/epiq.spice) has the following pins.
 | pin | direction | function |
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V, 0 to 70 C |
-| EN | input | 1 runs the oscillator, 0 powers every branch down and holds CLK at 0 |
+| EN | input | 1 runs the oscillator; 0 lets CLK end its phase low, then powers every branch down and holds CLK at 0; it drives gates only |
 | GM1, GM0 | input, static | Pierce current N x IREF with N = 4 + 4 GM1 + 2 GM0; every row holds at the default code GM1 = 1, GM0 = 0 (N = 8) |
 | XIN | analog | crystal input node, Pierce gate and squarer input |
 | XOUT | analog | crystal output node, Pierce drain |
@@ -44,58 +44,78 @@ which the top level joins, so that its loop margin is measured on the drawn cell
 
 After EN rises, CLK stays low until the squarer's ready count has seen 5 to 10 cycles
 of the crystal's swing, so the first CLK edge starts a whole phase. With the crystal
-running, it comes 194 to 305 us after EN (entoggle bench, four corners and nine
-crossings). With the crystal still, CLK gives no edge. When EN falls, CLK goes low at once, which can
-cut a high phase short (listed in signoff/pending).
+running, it comes at most 214, 255, 224 and 183 us after EN at tt, ss_cold, ss_hot and
+ff_hot (entoggle bench, core extracted, 2026-12-25). With the crystal still, CLK gives
+no edge. The mirror makes an internal enable ENI = EN or CLK, on which the reference,
+the mirror and the squarer run, so that when EN falls during a high phase the IP runs
+on until CLK falls at that phase's natural end, 9.4 to 10.4 us after EN in that bench
+(phases of 47.4 to 52.3 % of a period), and only then powers down, with CLK held at 0.
+The EN pin drives gates only.
 
 The reference and the Pierce stage are drawn, each by one Magic script in layout/,
 and every sign-off run simulates them extracted (capacitance only). The mirror and
 the squarer are still schematics with estimated wire loads. Benches are plain ngspice
-decks in benches/, except iref, osc and preset, whose commands are in the Python
-package epiq/ with the post scripts of rneg, wake and entoggle. The bench crystal is
-defined once, in benches/xtal.spice, and the Python benches read it from there.
+decks in benches/, except iref, osc, preset, model, growth and curves, whose commands
+are in the Python package epiq/ with the post scripts of rneg, wake and entoggle. The
+bench crystal is defined once, in benches/xtal.spice, and the Python benches read it
+from there. The oscillator model (epiq/model.py) takes its parameters from block
+simulations that its bench runs at the same corner on the same netlists.
 
 ## 3. Results
 
 The following table gives every row of the locked sign-off limits with its worst
 figure over the corners it is judged at, and its margin to the limit. The first pair
-of columns comes from `signoff run signoff/epiq.toml` on 2026-12-25 (epiq_ref and
-epiq_pierce extracted), the second from `signoff sim signoff/epiq.toml iref refstart
-refloop rneg osc --schematic` on the same tree. Both ran at the four locked corners
-(tt 1.8 V 27 C; ss_cold ss 1.62 V 0 C; ss_hot ss 1.62 V 70 C; ff_hot ff 1.98 V 70 C),
-with 30 fixed-seed mismatch samples at tt for iref_mismatch. The table is printed by
-`make results` (epiq/results.py) from the two runs' values.
+of columns comes from `signoff run signoff/epiq.toml` on 2026-12-25 (verdict SIGNOFF
+PASS; epiq_ref and epiq_pierce extracted), the second from `signoff sim
+signoff/epiq.toml iref refstart refloop rneg osc model --schematic` on the same tree.
+Both ran at the four locked corners (tt 1.8 V 27 C; ss_cold ss 1.62 V 0 C; ss_hot ss
+1.62 V 70 C; ff_hot ff 1.98 V 70 C), with 30 fixed-seed mismatch samples at tt for
+iref_mismatch. The table is printed by `make results` (epiq/results.py) from the two
+runs' values.
 
 | row | limit | unit | core extracted (worst, where) | margin | all schematic (worst, where) | margin |
 |---|---|---|---|---|---|---|
-| rneg | >= 200 | kohm | 285.318 (ss_hot) | 85.3182 | 285.704 (ss_hot) | 85.7038 |
-| iref_corners | -30 to 30 | % | 12.9112 (ff_hot) | 17.0888 | 12.9042 (ff_hot) | 17.0958 |
-| iref_mismatch | -30 to 30 | % | -7.0592 (tt sample 11) | 22.9408 | -6.07117 (tt sample 5) | 23.9288 |
+| rneg | >= 200 | kohm | 283.771 (ss_hot) | 83.7708 | 284.153 (ss_hot) | 84.1531 |
+| iref_corners | -30 to 30 | % | 12.9108 (ff_hot) | 17.0892 | 12.9091 (ff_hot) | 17.0909 |
+| iref_mismatch | -30 to 30 | % | -7.0618 (tt sample 11) | 22.9382 | -6.06705 (tt sample 5) | 23.9329 |
 | ref_startup_supply | <= 1000 | us | 340.586 (ss_cold) | 659.414 | 331.393 (ss_cold) | 668.607 |
 | ref_startup_enable | <= 1000 | us | 335.744 (ss_cold) | 664.256 | 324.553 (ss_cold) | 675.447 |
 | ref_startup_off | <= 1 | % | 7.17802e-07 (ff_hot) | 0.999999 | 7.20193e-07 (ff_hot) | 0.999999 |
 | ref_loop | >= 1 | dB | 3.00817 (ss_cold) | 2.00817 | 3.00822 (ss_cold) | 2.00822 |
-| idd | <= 750 | nA | 510.42 (tt) | 239.58 | 510.514 (tt) | 239.486 |
-| duty | 40 to 60 | % | 48.7964 (ss_cold) | 8.79643 | 48.7918 (ss_cold) | 8.79184 |
-| osc_tt | 32.735 to 32.801 | kHz | 32.7732 (tt) | 0.02778 | 32.7731 (tt) | 0.02786 |
-| osc | 32.735 to 32.801 | kHz | 32.7733 (ff_hot) | 0.0277 | 32.7733 (ff_hot) | 0.02773 |
-| startup | <= 2.5 | s | none |  | none |  |
-| model_rneg | <= 15 | % | none |  | none |  |
-| jitter (stretch) | <= 5 | ns | none |  | none |  |
-| line_sens (stretch) | <= 5 | %/V | 0.309996 (ss_cold) | 4.69 | 0.250275 (ss_cold) | 4.74973 |
+| idd | <= 750 | nA | 582.259 (tt) | 167.741 | 582.3 (tt) | 167.7 |
+| duty | 40 to 60 | % | 47.2785 (ss_cold) | 7.27847 | 47.2931 (ss_cold) | 7.29311 |
+| osc_tt | 32.735 to 32.801 | kHz | 32.7732 (tt) | 0.0278 | 32.7731 (tt) | 0.0279 |
+| osc | 32.735 to 32.801 | kHz | 32.7732 (ss_hot) | 0.02777 | 32.7732 (ss_hot) | 0.02785 |
+| startup | <= 2.5 | s | 1.18629 (ss_cold) | 1.31371 | 1.18432 (ss_cold) | 1.31568 |
+| model_rneg | <= 15 | % | 0.458072 (tt) | 14.5419 | 0.4354 (tt) | 14.5646 |
+| jitter (stretch) | <= 5 | ns | 4.53479 (ff_hot) | 0.465212 | 4.53446 (ff_hot) | 0.46554 |
+| line_sens (stretch) | <= 5 | %/V | 0.309994 (ss_cold) | 4.69001 | 0.250276 (ss_cold) | 4.74972 |
 
 The sign-off command labels a row "on the schematic" while any block of its bench has
 no layout. Every whole-IP bench holds epiq_bias and epiq_squarer, which are not drawn,
 so the rows print that label although epiq_ref and epiq_pierce are extracted in them;
 `make rneg` names the view of each block. The rows startup and model_rneg and the
-stretch row jitter are figures of the model, which is not built yet, and stand in
-signoff/pending.
+stretch row jitter are figures of the oscillator model, run by the model bench at each
+corner on the same netlists: the crystal starts from 1 uV in 1.054 (tt), 1.186
+(ss_cold), 1.166 (ss_hot) and 0.964 s (ff_hot), bias wake time included, and the
+model's |Rneg| lies 0.42 to 0.46 % from the transistors' AC figure made in the same
+bench. The period jitter, 2.82 to 4.53 ns, is an estimate from `.noise` at the DC
+operating point, where the squarer's hysteretic first stage rests on one side of its
+loop (datasheet, section 4).
+
+The model is also held against the transistors on three figures that no row reads
+(same run): its steady XIN amplitude, 293.5, 291.3, 288.0 and 284.4 mV at tt, ss_cold,
+ss_hot and ff_hot, against the amplitude of zero growth between free-running
+transients given below; its frequency, 32.7732 kHz at every corner (158.6 to 159.0 ppm
+of pulling), against the osc bench's 32.77302 to 32.77323 kHz; and its small-signal
+growth rate at tt, 15.78 /s, against 15.62 /s from a transient of the whole IP started
+at 3 mV of XIN (growth bench, `make datasheet`).
 
 The osc bench starts the crystal at 85 % of the steady XIN amplitude that `make preset`
 found from free-running transients (280.5, 270.6, 291.7 and 299.8 mV at tt, ss_cold,
-ss_hot and ff_hot) and prints the clock only after the XIN envelope has grown: by 1.57,
-4.79, 1.72 and 1.99 /s, against the crystal's own decay of -4.45 /s. The clock's
-frequency, 32.77297 to 32.77330 kHz, is the crystal's series resonance pulled about
+ss_hot and ff_hot) and prints the clock only after the XIN envelope has grown: by 1.50,
+4.78, 1.66 and 1.95 /s, against the crystal's own decay of -4.45 /s. The clock's
+frequency, 32.77302 to 32.77323 kHz, is the crystal's series resonance pulled about
 160 ppm up by its load, fitted through every edge at a 0.05 us maximum step.
 
 ## 4. Commands
@@ -126,10 +146,11 @@ scipy, pytest, matplotlib) into .venv. The further targets are listed below.
 The project needs the sign-off command `signoff`, which is installed on the machine,
 together with ngspice 45, Magic and KLayout, and the SKY130 kit under `$PDK_ROOT`. Its
 last line is the verdict, and only SIGNOFF PASS is signed off. The whole
-configuration ends SIGNOFF OPEN while the model rows are open; the two drawn blocks'
+configuration's last run ended SIGNOFF PASS (2026-12-25); the two drawn blocks'
 own configurations (signoff/epiq_ref.toml, signoff/epiq_pierce.toml) check DRC, LVS
 and one row on the block alone. Items that are not met or not built yet are listed
-in signoff/pending, which `make test` prints.
+in signoff/pending, which `make test` prints; it holds one listed miss of the
+mismatch run (`make mc`).
 
 ## 5. Documents
 

@@ -60,7 +60,11 @@ power-down current is 170 pA at tt and 798 pA at ff_hot, against 166 and 789 pA
 before (scratch decks). At ss_hot the phase across the first disable read 46.9 %
 at the bench's 0.25 us step, where ngspice took the two-state enable to its low
 state in one step 0.6 us early; at 0.1 us it reads 48.99 % (scratch copy of the
-deck).
+deck). On the final squarer, entoggle at the four corners (2026-12-25, core
+extracted) again gives no phase under 40 % and no cut phase; the phases across the two
+disables last 47.4 to 52.3 % of a period and CLK falls 9.4 to 10.4 us after EN (read
+from the bench's waveform file), and the shortest phase in any window is 45.65 %
+(ss_hot).
 
 The Pierce stage was drawn after the first cut (layout/epiq_pierce.tcl). Its failures
 come from `signoff extract` and `signoff run signoff/epiq_pierce.toml`.
@@ -131,8 +135,10 @@ extracted.
 
 The reference's start-up kick is fed from the internal enable ENI (section 2), which
 the bias block drives from VDD; the EN pin drives gates alone. After EN rises, CLK stays
-low for the squarer's ready count, 5 to 10 clock cycles, and first rises 194 to 305 us
-after EN with the crystal running (entoggle).
+low for the squarer's ready count, 5 to 10 clock cycles, and first rises at most 183
+to 255 us after EN with the crystal running at the four corners (entoggle, final
+squarer), and 194 to 305 us over the corners and nine crossings before the section 6
+change.
 
 ## 6. Squarer noise and period jitter
 
