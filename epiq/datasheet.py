@@ -352,7 +352,8 @@ printed and gates nothing.
 The model against the transistors at each corner: |Rneg| at 32.768 kHz against the AC
 run of the transistors made in the same model bench (row model_rneg); the model's
 steady XIN amplitude against the transistors' (the amplitude of zero envelope growth
-between two free-running transients, benches/osc_preset.csv from `make preset`); and
+between two free-running transients, benches/osc_preset.csv from the last `make
+preset`, whose design the project's README names in its section Results); and
 the model's frequency, the crystal's pulled by Cm / (2 (C0' + C_L)), against the osc
 bench's clock fitted over every edge (rows osc and osc_tt).
 

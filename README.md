@@ -106,13 +106,15 @@ loop (datasheet, section 4).
 The model is also held against the transistors on three figures that no row reads
 (same run): its steady XIN amplitude, 293.5, 291.3, 288.0 and 284.4 mV at tt, ss_cold,
 ss_hot and ff_hot, against the amplitude of zero growth between free-running
-transients given below; its frequency, 32.7732 kHz at every corner (158.6 to 159.0 ppm
+transients given below (+4.6, +7.6, -1.3 and -5.1 %; that bracket was made on the
+first squarer, and on the final design the forced-current estimate lies 2.1 mV lower
+at every corner, design notes, section 4); its frequency, 32.7732 kHz at every corner (158.6 to 159.0 ppm
 of pulling), against the osc bench's 32.77302 to 32.77323 kHz; and its small-signal
 growth rate at tt, 15.78 /s, against 15.62 /s from a transient of the whole IP started
 at 3 mV of XIN (growth bench, `make datasheet`).
 
 The osc bench starts the crystal at 85 % of the steady XIN amplitude that `make preset`
-found from free-running transients (280.5, 270.6, 291.7 and 299.8 mV at tt, ss_cold,
+found from free-running transients on the first squarer (280.5, 270.6, 291.7 and 299.8 mV at tt, ss_cold,
 ss_hot and ff_hot) and prints the clock only after the XIN envelope has grown: by 1.50,
 4.78, 1.66 and 1.95 /s, against the crystal's own decay of -4.45 /s. The clock's
 frequency, 32.77302 to 32.77323 kHz, is the crystal's series resonance pulled about
@@ -149,8 +151,7 @@ last line is the verdict, and only SIGNOFF PASS is signed off. The whole
 configuration's last run ended SIGNOFF PASS (2026-12-25); the two drawn blocks'
 own configurations (signoff/epiq_ref.toml, signoff/epiq_pierce.toml) check DRC, LVS
 and one row on the block alone. Items that are not met or not built yet are listed
-in signoff/pending, which `make test` prints; it holds one listed miss of the
-mismatch run (`make mc`).
+in signoff/pending, which `make test` prints; it holds no item now.
 
 ## 5. Documents
 

@@ -88,7 +88,8 @@ printed and gates nothing.
 The model against the transistors at each corner: |Rneg| at 32.768 kHz against the AC
 run of the transistors made in the same model bench (row model_rneg); the model's
 steady XIN amplitude against the transistors' (the amplitude of zero envelope growth
-between two free-running transients, benches/osc_preset.csv from `make preset`); and
+between two free-running transients, benches/osc_preset.csv from the last `make
+preset`, whose design the project's README names in its section Results); and
 the model's frequency, the crystal's pulled by Cm / (2 (C0' + C_L)), against the osc
 bench's clock fitted over every edge (rows osc and osc_tt).
 
@@ -220,4 +221,4 @@ The reference (top) and the Pierce stage (bottom), from `make layout`.
 
 The sign-off's open items (signoff/pending) when this datasheet was made:
 
-- `mc/osc_sample_11`: make mc: in mismatch sample 11 (IREF -7.06 %) the osc bench's preset, 85 % of the nominal steady amplitude, sits at that sample's own steady amplitude, the envelope grows at -0.002 /s, and the bench prints no clock figure; the other 29 samples give duty 47.75 to 51.87 %
+- none

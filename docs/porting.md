@@ -241,8 +241,8 @@ pfet_01v8 at W = 0.42 um and L = 32 um has no model, so neither size is used.
 ## 8. Bias mirror, Pierce stage and squarer
 
 Each change from the plan (Epiq architecture, section Blocks) that SKY130 forced,
-with the figure that forced it. Figures come from the runs that docs/design-notes.md
-names for each case, unless the line names another.
+with the figure that forced it. Figures come from the runs that the design notes
+name for each case, unless the line names another.
 
 | # | block | plan | SKY130 | reason (run, corner, figure) |
 |---|---|---|---|---|
@@ -255,7 +255,9 @@ names for each case, unless the line names another.
 | 7 | epiq_squarer, first stage | | input device W = 2 um, L = 2 um; PMOS clamp on OUT1 | W = L = 4 um made IN's mean move with amplitude (+202 / -225 mV half-waves); without the clamp the duty was 53.3 % at ff_hot (sqduty) |
 | 8 | epiq_squarer, IN bias | pseudo-resistor | unity-gain follower of REP with a 1.4 nA tail | the pseudo-resistor spanned 55 MOhm to 0.6 TOhm over the corners, so duty was read while IN moved (54.0 % at ss_cold; 48.8 % settled) |
 | 9 | enable and clamp devices | minimum length | L = 0.5 um | 20 nA of leakage at ff_hot with minimum-length devices (sqduty) |
-| 10 | epiq_squarer, Cc | | 0.51 pF MIM (sky130_fd_pr__cap_mim_m3_1, 16 x 16 um), top plate on IN | its bottom plate's substrate load sits on XIN, not on the squarer's input |
+| 10 | epiq_squarer, Cc | | 1.0 pF MIM (sky130_fd_pr__cap_mim_m3_1, 22.6 x 22.6 um), top plate on IN | its bottom plate's substrate load sits on XIN, not on the squarer's input; 1.0 pF rather than the first cut's 0.51 pF, since the follower's noise current into IN gave 130 uV of XIN-referred noise at tt with the scaled first stage (scratch copy of the model's noise deck; design notes, section 6) |
+| 11 | epiq_squarer, first-stage loads | on the squarer's bias PB | on PBQUIET, a copy of PB through two NMOS pass devices whose gates sit one V_GS above PB, with 0.3 pF of MIM | PB's noise reached the loads with the mirror's gain and left 4.8 ns of jitter at tt (scratch); a pass gate with its gates on the rails left PBQUIET floating at ss_cold, where PB is 0.72 V, and a PMOS pass device would need a gate below VSS there |
+| 12 | epiq_squarer, first stage | | eight input units and 16 load units with a 58 fF MIM capacitor on OUT1 | OUT1's noise is about kT/C over the stage's gain: the first cut's stage gave 9.85 ns of jitter at tt and 12.34 ns at ff_hot (model bench); now 3.42 and 4.53 ns; 80 fF gave 47.9 % duty at 80 mV and tt (sqduty) |
 
 The steady XIN amplitude is 270.6 to 299.8 mV (`make preset`), not the plan's 100 to
 200 mV: Mn's V_GS0 in SKY130 is 0.42 to 0.52 V, and the amplitude is limited where
@@ -267,7 +269,7 @@ XOUT's trough reaches Mn's triode region (R2).
 |---|---|---|---|---|
 | 1 | pad ESD of the bench crystal | two kit diodes | pw2nd_05v5 to VSS, and a gate-off pfet_01v8 clamp (W = 10 um, L = 0.5 um) whose drain carries the 100 um2 junction to VDD | the kit's pd2nw_05v5 stalls ngspice's operating point even alone (iref and osc, tt: XIN = 0 V with 200 nA of KCL error) |
 | 2 | osc bench step | | 0.05 us maximum step | at 0.25 us the trapezoidal rule ran the crystal 214 ppm slow (osc, tt: 32.76623 against 32.77323 kHz) |
-| 3 | model parameters | g_m, g_o, I0, pin capacitances | taken at the ports of the whole IP with XIN and XOUT held by sources: DC slopes over +-5 mV, Mn's bias current with XIN at 0 V, capacitances from the imaginary part of Y at 32.768 kHz | extraction renumbers devices, so no device probe is read; the model's \|Rneg\| lies within 0.6 % of the transistors' (model bench, every corner) |
-| 4 | model, large signal | Bessel ratio with Mn's triode region | the weak-inversion drain law i = Is exp(V_GS / n U_T) (1 - exp(-V_DS / U_T)) over one cycle, with XOUT's swing found from the stage itself | the Bessel ratio alone gives 341 mV at tt, the triode factor 295 mV, against 280.5 mV from the transistors (`make preset`); XOUT's mean sits about 50 mV below XIN's in the transistors (osc bench, tt), which the model, holding the two equal, does not see |
+| 3 | model parameters | g_m, g_o, I0, pin capacitances | taken at the ports of the whole IP with XIN and XOUT held by sources: DC slopes over +-5 mV, Mn's bias current with XIN at 0 V, capacitances from the imaginary part of Y at 32.768 kHz | extraction renumbers devices, so no device probe is read; the model's \|Rneg\| lies 0.42 to 0.46 % from the transistors' (model bench in `signoff run signoff/epiq.toml`, 2026-12-25, every corner) |
+| 4 | model, large signal | Bessel ratio with Mn's triode region | the weak-inversion drain law i = Is exp(V_GS / n U_T) (1 - exp(-V_DS / U_T)) over one cycle, with XOUT's swing found from the stage itself | on the first cut's squarer, the Bessel ratio alone gave 341 mV at tt and the triode factor 295 mV, against 280.5 mV from the transistors (`make preset`); with the final squarer the model gives 293.5 mV (model bench in `signoff run signoff/epiq.toml`, 2026-12-25); XOUT's mean sits about 50 mV below XIN's in the transistors (osc bench, tt), which the model, holding the two equal, does not see |
 | 5 | model, noise | squarer input noise | the first stage's output noise over its gain at 32.768 kHz | referring each frequency by its own gain raised the noise below 1 kHz, where the AC coupling cuts the gain, to 1 mV rms (tt); an edge moves by the output noise over the output's slope |
 

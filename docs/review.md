@@ -20,7 +20,7 @@ The following table gives each finding with its fix, its test or run, and the re
 | finding | severity | fix | test or run | result |
 |---|---|---|---|---|
 | R1: a squarer self-biased from its own output puts its threshold on VDD's mean, not the sine's (duty near 33 %) | serious | first stage biased through a symmetric pseudo-resistor from a replica with its input tied to its output | duty row of the osc bench at every corner; sqduty bench, duty at 80, 120 and 250 mV at every corner; crossings at 1.62 and 1.98 V, sf and fs | osc bench duty 49.3 % (tt), 54.0 % (ss_cold), 48.9 % (ss_hot), 51.3 % (ff_hot), within the 40 to 60 % limit but outside the 50 +- 3 % target at ss_cold; sqduty duty 48.5 to 52.1 % at 80, 120 and 250 mV over the four corners (`make bench NAME=sqduty`); the crossings are not run yet (signoff/pending); after the squarer's first stage was scaled for the jitter row (design notes, section 6): osc duty 48.57 (tt), 47.28 (ss_cold), 47.88 (ss_hot) and 50.68 % (ff_hot) (`signoff run signoff/epiq.toml`, 2026-12-25, core extracted), ss_cold and ss_hot outside the 50 +- 3 % target, and sqduty 47.68 to 52.91 % at 80, 120 and 250 mV over the four corners |
-| R2: the Pierce amplitude is set by drain clipping, not by the starved current | serious | amplitude budget of 100 to 200 mV, the model's describing function to include Mn's triode region, the osc preset taken from a transistor run | `make preset`: large-signal \|Rneg\| under a forced motional current at each corner, and the steady amplitude where it equals Rm; the model's amplitude against it | `make preset` on the first cut put the steady XIN amplitude at 285 to 293 mV, and its notes took the large-signal |Rneg| falling as 1/A for a sign that the starved current sets the amplitude. That was wrong, and R2 holds: in steady oscillation XOUT's trough is at 5.3 mV (tt), 14.7 (ss_cold), 3.4 (ss_hot) and -0.4 mV (ff_hot), and XOUT stays below 50 mV for 17.1, 11.3, 18.7 and 24.1 % of each period (osc bench, core extracted, in `signoff run signoff/epiq.toml`), so Mn is in triode at the trough and the amplitude is drain-limited. It is larger than the plan's 100 to 200 mV: 280.5 (tt), 270.6 (ss_cold), 291.7 (ss_hot) and 299.8 mV (ff_hot) from the transient bracket of `make preset` (R11). The model (epiq/model.py), whose describing function keeps Mn's triode region at XOUT's trough, gives 295.1 (tt), 293.0 (ss_cold), 289.4 (ss_hot) and 285.7 mV (ff_hot), from -4.7 to +8.3 % of the transient bracket and -1.1 to +4.2 % of the forced-current figures of `make preset` (286.4, 281.1, 281.9, 288.8 mV); its Bessel ratio alone gives 341 mV at tt, +22 % of the bracket (model bench in `signoff run signoff/epiq.toml`; docs/datasheet.md section 4) |
+| R2: the Pierce amplitude is set by drain clipping, not by the starved current | serious | amplitude budget of 100 to 200 mV, the model's describing function to include Mn's triode region, the osc preset taken from a transistor run | `make preset`: large-signal \|Rneg\| under a forced motional current at each corner, and the steady amplitude where it equals Rm; the model's amplitude against it | `make preset` on the first cut put the steady XIN amplitude at 285 to 293 mV, and its notes took the large-signal |Rneg| falling as 1/A for a sign that the starved current sets the amplitude. That was wrong, and R2 holds: in steady oscillation XOUT's trough is at 5.3 mV (tt), 14.7 (ss_cold), 3.4 (ss_hot) and -0.4 mV (ff_hot), and XOUT stays below 50 mV for 17.1, 11.3, 18.7 and 24.1 % of each period (osc bench, core extracted, in `signoff run signoff/epiq.toml`), so Mn is in triode at the trough and the amplitude is drain-limited. It is larger than the plan's 100 to 200 mV: 280.5 (tt), 270.6 (ss_cold), 291.7 (ss_hot) and 299.8 mV (ff_hot) from the transient bracket of `make preset` (R11). The model (epiq/model.py), whose describing function keeps Mn's triode region at XOUT's trough, gives 293.5 (tt), 291.3 (ss_cold), 288.0 (ss_hot) and 284.4 mV (ff_hot) on the final design (model bench in `signoff run signoff/epiq.toml`, 2026-12-25), from -5.1 to +7.6 % of the transient bracket of `make preset`, which ran on the first squarer, and -0.8 to +4.4 % of the forced-current figures of the preset bench on the final design (284.3, 279.0, 279.8, 286.7 mV; its free-running pair stopped at the time-out, design notes, section 4); on the first squarer its Bessel ratio alone gave 341 mV at tt, +22 % of the bracket (Epiq datasheet, section 4) |
 | R3: Rf had no bound and no bias, so leakage and wake-up break the bias | serious | Rf gate-biased from a replica fed by IRF, 0.1 GOhm <= Rf <= 2 GOhm; rneg and osc refuse a bad operating point; wake bench | pytest cases on the rneg post script (an offset of +-20 mV and a V_DS of 50 mV are refused); the operating point that the rneg bench prints at every corner; Rf from a +-5 mV step at each corner; wake bench at tt, ss_cold and ff_hot | pytest cases pass; the rneg bench's operating point: V(XIN) - V(XOUT) = +0.13 mV (tt), +0.13 mV (ss_cold), -2.6 mV (ss_hot), -1.9 mV (ff_hot), V(XOUT) 0.43 to 0.52 V; Rf 0.196 GOhm (tt), 0.201 (ss_cold), 0.210 (ss_hot), 0.179 (ff_hot) from a scratch bench that was not kept; wake: t_wake_en_ms 0.28 (tt), 0.28 (ss_cold), 0.31 (ff_hot), t_wake_supply_ms 0.27, 0.30, 0.29, against a 20 ms target; the model's start-up time includes the Pierce bias's wake time from its own EN-edge transient (XOUT within 5 mV of its operating point), 0.37 (tt), 0.32 (ss_cold), 0.37 (ss_hot) and 0.78 ms (ff_hot), and is 1.054, 1.186, 1.166 and 0.964 s (model bench in `signoff run signoff/epiq.toml`, 2026-12-25, core extracted) |
 | R4: the osc bench could not tell a running oscillator from a crystal ringing down | serious | preset below the steady amplitude; f_clk, duty and idd printed only after the XIN envelope is shown to grow | pytest case test_osc_gives_no_clock_figure_for_a_crystal_ringing_down; `make dead-pierce` (osc bench, tt, Mn's gate on XOUT); growth rate printed by the osc bench at every corner | the pytest case passes; `make dead-pierce` at tt: growth -9.35 /s from 253.7 mV and no f_clk, duty or idd printed, and on the repaired design -9.09 /s from 242.4 mV with no clock figure (the patch changes the schematic, so this run simulates the schematic); growth with the live stage 0.85 /s (tt), 1.57 (ss_cold), 1.69 (ss_hot), 1.86 (ff_hot) |
 | R5: starved edges into full-drive inverters break the supply budget | serious | a current-limited regenerative stage with edges of 10 ns or less before any full-drive gate | idd row of the osc bench at tt; sqduty bench: squarer supply current and the regenerative stage's edges at every corner | idd 516 nA at tt (osc bench); squarer supply 108 nA (tt), 98 (ss_cold), 102 (ss_hot), 149 (ff_hot) including its 50 nA ISQ leg, regenerative stage edges 5.7/8.0 ns (tt), 7.0/12.5 ns (ss_cold), 6.3/8.3 ns (ss_hot), 4.4/5.9 ns (ff_hot) rise/fall (sqduty); the fall at ss_cold misses the 10 ns target. After the R8 and R9 repairs, sqduty prints the crowbar share of each stage: 2.2 % of the squarer's supply at tt (third stage 1.16 nA, regenerative stage 0.17 nA, ready-count inverters 0.07 nA, NOR 1.18 nA), 0.7 % (ss_cold), 1.6 % (ss_hot) and 17.2 % at ff_hot, mostly the minimum-length NOR (17.2 nA) and the third stage (9.8 nA); the squarer draws 117 nA (tt) to 161 nA (ff_hot), and its regenerative edges take 8.8 to 24.4 ns over the corners and crossings, missing the 10 ns target (design notes, section 5); idd 510 nA at tt with the core extracted; after the squarer's first stage was scaled for the jitter row (design notes, section 6): idd 582.3 nA at tt (`signoff run signoff/epiq.toml`, 2026-12-25, core extracted), the squarer 190.5 (tt) to 244.4 nA (ff_hot) (sqduty) |
@@ -47,11 +47,10 @@ run, and the result.
 
 The corners count as closed only with a mismatch run and each block's shortest bench
 at the crossings that the specification's ranges allow. The mismatch run is `make
-mc`: 30 fixed-seed samples at tt, core extracted. Its one `signoff sim` command was run
-split in two, `signoff sim signoff/epiq.toml BENCHES --corner tt --samples 30`, once for
-osc and once for the other benches. The second ran before the squarer's last change (its ready
-count and input follower), which left rneg at tt unchanged to 0.01 kOhm (318.44
-kOhm in both). The following table gives its figures.
+mc`: 30 fixed-seed samples at tt, core extracted. It ran as one `signoff sim
+signoff/epiq.toml iref refstart refloop refdip rneg osc --corner tt --samples 30` on
+2026-12-25, on the final design (the squarer after its jitter change and the
+internal enable ENI of R8). The following table gives its figures.
 
 | bench | figure | least | greatest | sigma |
 |---|---|---|---|---|
@@ -61,25 +60,29 @@ kOhm in both). The following table gives its figures.
 | refstart | current left in the start-up branch | 6.7e-9 % | 2.0e-8 % | |
 | refloop | loop margin | 3.056 dB | 3.135 dB | 0.019 dB |
 | refdip | worst recovery over sixteen dip depths | 311.9 us | 344.7 us | 8.6 us |
-| rneg | \|Rneg\| | 296.1 kOhm | 344.8 kOhm | 11.8 kOhm |
+| rneg | \|Rneg\| | 294.1 kOhm | 338.2 kOhm | 11.4 kOhm |
 | rneg | V(XIN) - V(XOUT) at the operating point | 0.12 mV | 0.16 mV | 0.01 mV |
-| rneg | V(XIN) - V(IRF), Rf's replica against XIN | -9.7 mV | -3.0 mV | 1.5 mV |
-| osc | growth of the XIN envelope from the preset | -0.002 /s (sample 11) | 1.76 /s | 0.34 /s |
-| osc | duty, 29 samples | 47.75 % | 51.87 % | 1.06 % |
-| osc | supply current, 29 samples | 483.4 nA | 553.7 nA | 18.4 nA |
-| osc | f_clk, 29 samples | 32.77307 kHz | 32.77333 kHz | 0.06 Hz |
-| osc | XOUT's trough, 29 samples | 3.4 mV | 7.1 mV | 0.9 mV |
-| osc | IN's mean against REP over the duty window, 29 samples | -16.2 mV | +12.1 mV | 7.4 mV |
+| rneg | V(XIN) - V(IRF), Rf's replica against XIN | -9.5 mV | -3.8 mV | 1.5 mV |
+| osc | growth of the XIN envelope from the preset | 0.188 /s (sample 11) | 1.66 /s | 0.27 /s |
+| osc | duty | 46.33 % | 50.04 % | 0.98 % |
+| osc | supply current | 512.9 nA | 639.6 nA | 24.5 nA |
+| osc | f_clk | 32.77302 kHz | 32.77343 kHz | 0.08 Hz |
+| osc | XOUT's trough | 3.4 mV | 10.6 mV | 1.4 mV |
+| osc | IN's mean against REP over the duty window | -8.5 mV | +7.6 mV | 4.6 mV |
 
-One case of this run is a listed miss. In sample 11, which also has the lowest IREF
-(-7.06 %), the XIN envelope neither grows nor decays (-0.002 /s from 233.3 mV): the
-sample's own steady amplitude sits at the osc bench's preset, which is 85 % of the
-nominal one, so the bench refuses to print its clock figures, as R4 asks. The stage
-still sustains the crystal (its decay alone would be -4.45 /s), but the run gives no
-duty for that sample. The mismatch of the follower that biases IN moves IN's mean by
-up to 16 mV against REP, which the duty's spread of 1.06 % includes.
+Every sample of every bench gave its figures, and every locked row was met in every
+sample. Sample 11, which has the lowest IREF (-7.06 %), grows slowest from the osc
+bench's preset (0.188 /s from 230 mV), since its own steady amplitude lies just above
+the preset, 85 % of the nominal steady amplitude; it still prints its clock (duty 47.80
+%, idd 512.9 nA). On the design before the squarer's jitter change and R8, the same
+sample's envelope neither grew nor decayed (-0.002 /s from 233.3 mV) and the bench gave
+no clock figure for it, a listed miss of that run (duty over the other 29 samples 47.75
+to 51.87 %); that run, split in two commands, is superseded by this one. The follower
+that biases IN, with Cc now 1.0 pF, moves IN's mean by up to 8.5 mV against REP, which
+the duty's spread of 0.98 % includes. The 30 samples were not run through the quiet,
+entoggle or model benches.
 
-Every sample of every other bench met its row or target. The crossings were run with `make
+The crossings were run with `make
 crossings NAME=BENCH` on the corners of runs/crossings.toml: ss at 0 C and 1.98 V
 (ss_cold_hv), ff at 70 C and 1.62 V (ff_hot_lv), ff at 0 C and 1.98 V (ff_cold), sf
 and fs at 0 and 70 C and 1.8 V, and the passives' corners against the transistors'
@@ -102,4 +105,6 @@ table gives the range of each bench's figures over those nine corners, core extr
 | epiq_squarer | entoggle | CLK edges with the crystal still, phases under 40 % of a period | 0 and 0 at every crossing | |
 
 No block stopped working and no row or target was missed at a crossing, except where
-the squarer's rows say so.
+the squarer's rows say so. The crossings ran before the squarer's jitter change and
+the internal enable ENI of R8, and were not rerun on the final design: the squarer's
+and entoggle's figures above are of the earlier squarer.
