@@ -37,7 +37,7 @@ sim: $(VENV) tools
 # |Rneg| at each corner, marked by the views its netlist held: drawn blocks
 # extracted, the others schematic
 rneg: $(VENV) tools layout
-	@mkdir -p build; for corner in $(CORNERS); do \
+	@mkdir -p build/rneg; for corner in $(CORNERS); do \
 	  out=build/rneg/$$corner; \
 	  signoff sim $(CONFIG) rneg --corner $$corner --out $$out > $$out.log 2>&1 || { cat $$out.log; exit 1; }; \
 	  value=$$(grep -o "rneg_kohm=[-0-9.e+]*" $$out.log | cut -d= -f2); \
