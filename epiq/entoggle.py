@@ -95,10 +95,19 @@ def figures(data, vdd, period):
         phases.append(after[0] - before[-1])
         cut += int(after[0] - before[-1] < SHORT * period)
 
+    # with EN low the IP either stops or, inside a high phase, runs only to
+    # that phase's fall: a CLK rise while EN is low means it did not stop
+    en_rises = crossings(t, data["en"], 0.5 * vdd, "rise")
+    rises_disabled = 0
+    for fall in en_falls:
+        later = en_rises[en_rises > fall]
+        rises_disabled += int(np.count_nonzero((rises > fall) & (rises < (later[0] if later.size else t[-1]))))
+
     values |= {"short_phases": short, "clk_high_at_enable": high_at_enable, "clk_glitches": glitch_count,
                "phases_judged": len(phases), "shortest_phase_pct": 100 * min(phases) / period,
                "release_max_us": 1e6 * max(releases), "high_at_disable": high_at_disable,
-               "cut_at_disable": cut, "continued_through_disable": continued}
+               "cut_at_disable": cut, "continued_through_disable": continued,
+               "clk_rises_disabled": rises_disabled}
     return values
 
 

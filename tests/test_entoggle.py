@@ -146,6 +146,20 @@ def test_a_clock_running_on_through_a_short_enable_pulse_is_no_fault():
     assert values["short_phases"] == 0
 
 
+def test_a_clock_that_runs_on_while_en_is_low_is_counted():
+    """An IP that does not power down: CLK keeps toggling through the 300 us gap."""
+    release = 4 * PERIOD
+    gap = clock_spans(release, windows=[(900e-6, 1200e-6)], clean_stop=True)
+    values = entoggle.figures(record(clock_spans(release, clean_stop=True) + gap), VDD, PERIOD)
+    assert len(gap) > 0
+    assert values["clk_rises_disabled"] == len(gap)
+
+
+def test_a_clean_stop_gives_no_rise_while_en_is_low():
+    values = entoggle.figures(record(clock_spans(4 * PERIOD + 5e-6, clean_stop=True)), VDD, PERIOD)
+    assert values["clk_rises_disabled"] == 0
+
+
 @pytest.mark.parametrize("late", [0, 1])
 def test_the_latest_release_is_reported_whichever_window_has_it(late):
     early, slow = 3 * PERIOD, 9 * PERIOD

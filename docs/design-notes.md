@@ -113,6 +113,7 @@ and the Pierce stage extracted.
 | f_clk 32.7705 and 32.7644 kHz from two decks of one circuit, against 32.7666 kHz at XIN (osc, tt) | the frequency came from the first and last clock edges, and the transient's trapezoidal rule at a 0.25 us maximum step runs a 32 kHz resonator slow by about (w h)^2/12, or 220 ppm | the period is fitted through every edge, rising and falling apart, and XIN's crossings are fitted the same way; the maximum step is 0.05 us. At tt the same deck gave 32.76623 kHz at 0.25 us and 32.77323 kHz at 0.05 us (214 ppm), with XIN at 32.77297 kHz; the growth rate read 0.83 and 1.11 /s (osc bench, tt, with the step changed in a copy) |
 | sqduty could print a settling time of 50 cycles (1526 us) for an input that had not settled at all (found by reading the deck) | the search for the last cycle outside the 2 mV band stopped at the final window and printed its bound | no figure, and a message, when the last cycle before the final window is still outside the band; tt still gives 610 us |
 | the iref bench read 0.91 %/V of line sensitivity at tt where refstart, settled at 1.62 and 1.98 V, gives 0.15 %/V | its 1.62 V step began at the supply ramp, so it averaged the start-up's settling tail, which the re-arming start-up made longer | the corner's supply comes first and is held for 1 ms, then 1.62 V and 1.98 V |
+| entoggle counted no CLK edge while EN was low, so an IP that did not power down could pass whenever CLK happened to be low at the next EN rise (found by reading the post script) | the post script judged only the enabled windows and CLK's level at each EN rise | it prints clk_rises_disabled, the CLK rises between each EN fall and the next EN rise, which a clean stop leaves at 0 (pytest cases: a clock running on through the 300 us gap, and a clean stop); 0 at the four corners on the final design's entoggle waveforms |
 | the preset bench at the four corners on the final design stopped at the sign-off's 60-minute command time-out, its forced-current sweep done (284.3, 279.0, 279.8 and 286.7 mV at tt, ss_cold, ss_hot and ff_hot, each 2.1 mV below the first squarer's) and its free-running pair not (`signoff sim signoff/epiq.toml preset --corner CORNER -j 1`, 2026-12-25) | the four corners ran at once beside a 30-sample `make mc` on the eight cores, and the forced sweep alone took 52 minutes a corner | not mended: `make preset` is to run alone on the machine; benches/osc_preset.csv still holds the bracket of the first squarer, on which every osc figure of the last sign-off run rests |
 
 ## 5. Targets of the plan still missed
