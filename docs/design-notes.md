@@ -183,6 +183,10 @@ squarer, and its osc figures from the datasheet.
 | squarer supply (nA) | sqduty | 190.5 | 163.2 | 184.0 | 244.4 |
 | squarer supply (nA), first cut | sqduty | 116.8 | 103.5 | 108.0 | 161.4 |
 
+The blank osc cells were not run then; the final `signoff run signoff/epiq.toml` (2026-12-25,
+core extracted) gives osc duty 48.57, 47.28, 47.88 and 50.68 % at tt, ss_cold, ss_hot and
+ff_hot, and idd 582.3 nA at tt.
+
 Two attempts were made. The first used a stage of six times the first cut's current
 and gave 3.46, 2.86, 3.83 and 4.58 ns at tt, ss_cold, ss_hot and ff_hot, idd 561.4 nA
 at tt, but a duty of 46.79 % at ss_cold (osc) and 47.21 % at 80 mV (sqduty), outside
