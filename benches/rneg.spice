@@ -14,8 +14,10 @@ VGM1     gm1s   0      {vdd}
 RGM1     gm1s   gm1    1k
 VGM0     gm0s   0      0
 RGM0     gm0s   gm0    1k
+* fixed mode: AREG low through 1 kOhm
+RAREG    0      areg   1k
 
-XEPIQ    vdd    0      en     gm1   gm0   xin   xout  clk   epiq
+XEPIQ    vdd    0      en     gm1   gm0   areg  xin   xout  clk   rdy   epiq
 
 * crystal board, motional branch removed
 XBOARD   xin    xout   vdd    0     xtal_board

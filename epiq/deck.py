@@ -32,11 +32,12 @@ def preset_volts(amplitude, xtal=None):
     return amplitude * xtal.xin_cap / xtal.cm
 
 
-def pins(vdd, gm1=1, gm0=0, supply=None):
-    """Supplies of the IP, its pads and its host, and EN and GM through 1 kOhm.
+def pins(vdd, gm1=1, gm0=0, supply=None, areg=0):
+    """Supplies of the IP, its pads and its host; EN, GM and AREG through 1 kOhm.
 
     supply is a source value that replaces the fixed vdd on every supply, and
-    EN and a high GM pin then follow it.
+    EN and a high GM or AREG pin then follow it. CLK carries an inv_2 and
+    20 fF, RDY a host gate's input and its wire, 5 fF.
     """
     supply = supply or f"{vdd:g}"
     level = lambda on: supply if on else "0"
@@ -49,9 +50,40 @@ VGM1     gm1_s    0   {level(gm1)}
 RGM1     gm1_s    gm1 1k
 VGM0     gm0_s    0   {level(gm0)}
 RGM0     gm0_s    gm0 1k
+VAREG    areg_s   0   {level(areg)}
+RAREG    areg_s   areg 1k
 XLOAD    clk 0 0 vhost vhost clk_y sky130_fd_sc_hd__inv_2
 CCLK     clk      0   20f
+CRDY     rdy      0   5f
 """
+
+
+def dut(name="XDUT", xin="xin", xout="xout", clk="clk", rdy="rdy", vdd="vdd", en="en", gm1="gm1", gm0="gm0",
+        areg="areg"):
+    """One instance of the top level, pins in the order of its subcircuit."""
+    return f"{name:<8} {vdd} 0 {en} {gm1} {gm0} {areg} {xin} {xout} {clk} {rdy} epiq"
+
+
+# The controller's outputs: the thermometer KT0..KT12 (KTj = 1 for k >= j + 8,
+# k in half units of IREF) and the detector's enable DET
+CODE_NODES = " ".join(f"kt{j}" for j in range(13))
+K_FLOOR = 7
+
+
+def start_code(gm1=1, gm0=0):
+    """S = 2N, the code that the controller gives whenever it does not regulate."""
+    return 8 + 8 * gm1 + 4 * gm0
+
+
+def code_sources(k, supply):
+    """Sources that hold the code at k and DET low, in place of the controller.
+
+    supply is the value of a high level (a number or a source expression).
+    """
+    if not K_FLOOR <= k <= 20:
+        raise SimulationError(f"code {k} is outside {K_FLOOR} to 20")
+    lines = [f"VKT{j:<4} kt{j:<4} 0   {supply if k >= j + 8 else 0}" for j in range(13)]
+    return "\n".join(lines + ["VDET     det      0   0"])
 
 
 def includes(header, netlist):
@@ -66,6 +98,6 @@ def oscillator(env, vpreset):
     """The whole IP on the bench crystal, preset through Cm (preset_volts), at the command's corner."""
     return f"""{includes(env['SIGNOFF_HEADER'], env['SIGNOFF_NETLIST'])}
 {pins(float(env['SIGNOFF_VDD']))}
-XDUT     vdd 0 en gm1 gm0 xin xout clk epiq
+{dut()}
 XBOARD   xin xout vpad 0 xtal_board
 XXTAL    xin xout xtal_motional vpreset={vpreset:.6g}"""

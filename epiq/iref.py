@@ -30,14 +30,21 @@ def supply(vdd):
 
 
 def circuit(header, netlist, vdd, supply=None):
-    """The whole IP wired as its top level, an ammeter between the reference and the bias block, and the crystal board."""
+    """The IP's analog blocks wired as its top level, an ammeter between the reference and the bias block, and the crystal board.
+
+    The controller is left out: in fixed mode it gives k = S and DET = 0 by
+    combinational logic, which sources here hold, and its 1400 transistors
+    would multiply the CPU time of every corner and mismatch sample.
+    """
     return f"""{deck.includes(header, netlist)}
 {deck.pins(vdd, supply=supply)}
+{deck.code_sources(deck.start_code(), supply or f"{vdd:g}")}
 XREF     vdd 0 eni iref_ref pg pg epiq_ref
 VAMP     iref_ref iref 0
-XBIAS    vdd 0 en clk gm1 gm0 iref xout isq irf eni epiq_bias
+XBIAS    vdd 0 en clk det {deck.CODE_NODES} iref xout isq irf idet eni epiq_bias
 XCORE    vdd 0 xin xout irf epiq_pierce
-XSQ      vdd 0 eni xin isq clk epiq_squarer
+XSQ      vdd 0 eni xin isq clk rdy epiq_squarer
+XDET     vdd 0 det xin idet dhi dlo epiq_ampdet
 XBOARD   xin xout vpad 0 xtal_board
 .save i(vamp)"""
 

@@ -333,7 +333,7 @@ def on_board(env, gm1, gm0):
     """The IP on the crystal board with its motional branch removed, and the start of .control."""
     return f"""{deck.includes(env['SIGNOFF_HEADER'], env['SIGNOFF_NETLIST'])}
 {deck.pins(float(env["SIGNOFF_VDD"]), gm1=gm1, gm0=gm0)}
-XDUT     vdd 0 en gm1 gm0 xin xout clk epiq
+{deck.dut()}
 XBOARD   xin xout vpad 0 xtal_board
 * 1 A into XIN out of XOUT, in place of the motional branch
 IAC      xout xin dc 0 ac 1
@@ -371,11 +371,11 @@ def held_deck(env, gm1, gm0, v_xin, v_xout):
 {deck.includes(env['SIGNOFF_HEADER'], env['SIGNOFF_NETLIST'])}
 {deck.pins(vdd, gm1=gm1, gm0=gm0)}
 * IP, XIN driven; its clock drives the load on clk
-XIPP     vdd 0 en gm1 gm0 xpi xpo clk epiq
+{deck.dut('XIPP', 'xpi', 'xpo', 'clk', 'rdy')}
 VPI      xpi 0 dc {v_xin:.9g} ac 1
 VPO      xpo 0 dc {v_xout:.9g}
 * IP, XOUT driven
-XIPQ     vdd 0 en gm1 gm0 xqi xqo clkq epiq
+{deck.dut('XIPQ', 'xqi', 'xqo', 'clkq', 'rdyq')}
 VQI      xqi 0 dc {v_xin:.9g}
 VQO      xqo 0 dc {v_xout:.9g} ac 1
 XLDQ     clkq 0 0 vhost vhost clkbq sky130_fd_sc_hd__inv_2
@@ -418,9 +418,11 @@ VEN      en_s   0  pwl(0 0 {WAKE_EDGE:g} 0 {WAKE_EDGE + 1e-9:g} {vdd:g})
 REN      en_s   en 1k
 RGM1     vdd    gm1 1k
 RGM0     0      gm0 1k
+RAREG    0      areg 1k
+CRDY     rdy    0  5f
 XLOAD    clk 0 0 vhost vhost clk_y sky130_fd_sc_hd__inv_2
 CCLK     clk    0  20f
-XDUT     vdd 0 en gm1 gm0 xin xout clk epiq
+{deck.dut()}
 XBOARD   xin xout vpad 0 xtal_board
 XXTAL    xin xout xtal_motional vpreset=0
 .save v(xin)
