@@ -86,6 +86,21 @@ def code_sources(k, supply):
     return "\n".join(lines + ["VDET     det      0   0"])
 
 
+def analog_blocks(k, supply, ref_out="iref"):
+    """The top level's analog blocks, wired as in cells/epiq.spice, with the
+    controller replaced by sources that hold the code at k and DET low.
+
+    The reference's output node is ref_out, so that a bench can put an ammeter
+    between it and the bias block's input (iref).
+    """
+    return f"""{code_sources(k, supply)}
+XREF     vdd 0 eni {ref_out} pg pg epiq_ref
+XBIAS    vdd 0 en clk det {CODE_NODES} iref xout isq irf idet eni epiq_bias
+XCORE    vdd 0 xin xout irf epiq_pierce
+XSQ      vdd 0 eni xin isq clk rdy epiq_squarer
+XDET     vdd 0 det xin idet dhi dlo epiq_ampdet"""
+
+
 def includes(header, netlist):
     return f""".include "{header}"
 .include "{netlist}"

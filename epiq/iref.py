@@ -38,13 +38,8 @@ def circuit(header, netlist, vdd, supply=None):
     """
     return f"""{deck.includes(header, netlist)}
 {deck.pins(vdd, supply=supply)}
-{deck.code_sources(deck.start_code(), supply or f"{vdd:g}")}
-XREF     vdd 0 eni iref_ref pg pg epiq_ref
+{deck.analog_blocks(deck.start_code(), supply or f"{vdd:g}", ref_out="iref_ref")}
 VAMP     iref_ref iref 0
-XBIAS    vdd 0 en clk det {deck.CODE_NODES} iref xout isq irf idet eni epiq_bias
-XCORE    vdd 0 xin xout irf epiq_pierce
-XSQ      vdd 0 eni xin isq clk rdy epiq_squarer
-XDET     vdd 0 det xin idet dhi dlo epiq_ampdet
 XBOARD   xin xout vpad 0 xtal_board
 .save i(vamp)"""
 
