@@ -66,32 +66,32 @@ let first = 0
 let last = length(time) - 1
 let k_before = 7
 let k_after = 7
-let k_after = k_after + (v(xdut.kt0)[last] > half)
-let k_before = k_before + (v(xdut.kt0)[first] > half)
-let k_after = k_after + (v(xdut.kt1)[last] > half)
-let k_before = k_before + (v(xdut.kt1)[first] > half)
-let k_after = k_after + (v(xdut.kt2)[last] > half)
-let k_before = k_before + (v(xdut.kt2)[first] > half)
-let k_after = k_after + (v(xdut.kt3)[last] > half)
-let k_before = k_before + (v(xdut.kt3)[first] > half)
-let k_after = k_after + (v(xdut.kt4)[last] > half)
-let k_before = k_before + (v(xdut.kt4)[first] > half)
-let k_after = k_after + (v(xdut.kt5)[last] > half)
-let k_before = k_before + (v(xdut.kt5)[first] > half)
-let k_after = k_after + (v(xdut.kt6)[last] > half)
-let k_before = k_before + (v(xdut.kt6)[first] > half)
-let k_after = k_after + (v(xdut.kt7)[last] > half)
-let k_before = k_before + (v(xdut.kt7)[first] > half)
-let k_after = k_after + (v(xdut.kt8)[last] > half)
-let k_before = k_before + (v(xdut.kt8)[first] > half)
-let k_after = k_after + (v(xdut.kt9)[last] > half)
-let k_before = k_before + (v(xdut.kt9)[first] > half)
-let k_after = k_after + (v(xdut.kt10)[last] > half)
-let k_before = k_before + (v(xdut.kt10)[first] > half)
-let k_after = k_after + (v(xdut.kt11)[last] > half)
-let k_before = k_before + (v(xdut.kt11)[first] > half)
-let k_after = k_after + (v(xdut.kt12)[last] > half)
-let k_before = k_before + (v(xdut.kt12)[first] > half)
+let k_after = k_after + (v(xdut.kt0)[last] gt half)
+let k_before = k_before + (v(xdut.kt0)[first] gt half)
+let k_after = k_after + (v(xdut.kt1)[last] gt half)
+let k_before = k_before + (v(xdut.kt1)[first] gt half)
+let k_after = k_after + (v(xdut.kt2)[last] gt half)
+let k_before = k_before + (v(xdut.kt2)[first] gt half)
+let k_after = k_after + (v(xdut.kt3)[last] gt half)
+let k_before = k_before + (v(xdut.kt3)[first] gt half)
+let k_after = k_after + (v(xdut.kt4)[last] gt half)
+let k_before = k_before + (v(xdut.kt4)[first] gt half)
+let k_after = k_after + (v(xdut.kt5)[last] gt half)
+let k_before = k_before + (v(xdut.kt5)[first] gt half)
+let k_after = k_after + (v(xdut.kt6)[last] gt half)
+let k_before = k_before + (v(xdut.kt6)[first] gt half)
+let k_after = k_after + (v(xdut.kt7)[last] gt half)
+let k_before = k_before + (v(xdut.kt7)[first] gt half)
+let k_after = k_after + (v(xdut.kt8)[last] gt half)
+let k_before = k_before + (v(xdut.kt8)[first] gt half)
+let k_after = k_after + (v(xdut.kt9)[last] gt half)
+let k_before = k_before + (v(xdut.kt9)[first] gt half)
+let k_after = k_after + (v(xdut.kt10)[last] gt half)
+let k_before = k_before + (v(xdut.kt10)[first] gt half)
+let k_after = k_after + (v(xdut.kt11)[last] gt half)
+let k_before = k_before + (v(xdut.kt11)[first] gt half)
+let k_after = k_after + (v(xdut.kt12)[last] gt half)
+let k_before = k_before + (v(xdut.kt12)[first] gt half)
 let det_after_rdy_cycles = (t_det - t_rdy)/period
 let window_cycles = (t_det_end - t_det)/period
 let step_after_rdy_cycles = (t_step - t_rdy)/period

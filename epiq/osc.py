@@ -18,8 +18,11 @@ STOP = 4e-3
 SETTLE = 0.5e-3
 CLOCK_FROM = 2e-3
 # At 0.25 us the trapezoidal rule's phase error pulled f_clk 214 ppm low at tt
-# (32.76623 against 32.77323 kHz at 0.05 us); at 0.05 us it is about 9 ppm.
-MAX_STEP = 0.05e-6
+# (32.76623 against 32.77323 kHz at 0.05 us). The error goes as the step's
+# square, (w h)^2 / 12: about 9 ppm at 0.05 us and 35 ppm at 0.1 us, against
+# the +-1000 ppm of the osc rows. 0.1 us halves the time points, which the
+# controller's gate-level netlist makes four times dearer each.
+MAX_STEP = 0.1e-6
 TRIODE = 50e-3
 WAVES = ["xin", "xout", "clk", "vdd", "in", "rep"]
 
@@ -37,6 +40,7 @@ def steady_amplitude(corner, table=PRESETS):
 def write_deck(env, vpreset):
     return f"""* osc at {env['SIGNOFF_CORNER']}
 {deck.oscillator(env, vpreset)}
+.option klu
 .save v(xin) v(xout) v(clk) i(vdd) v(xdut.xsq.in) v(xdut.xsq.rep)
 .control
 set wr_singlescale
