@@ -11,7 +11,7 @@ CORNERS := tt ss_cold ss_hot ff_hot
 space   := $(subst ,, )
 comma   := ,
 
-.PHONY: all tools sim rneg bench mc preset dead-pierce crossings results test pytest signoff pending layout model datasheet clean
+.PHONY: all tools sim rneg bench mc preset dead-pierce crossings results test pytest signoff pending layout model datasheet clean ctrl logic
 
 all: test
 
@@ -22,7 +22,7 @@ $(VENV): requirements.txt
 	touch $(VENV)
 
 tools:
-	@for tool in ngspice signoff patch magic; do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
+	@for tool in ngspice signoff patch magic yosys iverilog vvp; do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
 
 # ---- simulations -------------------------------------------------------------
 # CORNER is a locked corner or a process; a process takes the locked corner
@@ -149,3 +149,26 @@ pending:
 
 clean:
 	rm -rf build spec
+
+# ---- controller (epiq_ctrl) ----------------------------------------------------
+# gate-level netlist: yosys to the kit's cells, then the SPICE subcircuit of them
+CTRL_RTL := rtl/epiq_ctrl_icg.sv rtl/epiq_ctrl.sv
+
+build/ctrl/epiq_ctrl.v: $(CTRL_RTL) rtl/synth.tcl
+	@mkdir -p build/ctrl
+	yosys -q -l build/ctrl/synth.log -c rtl/synth.tcl
+
+ctrl: $(VENV) build/ctrl/epiq_ctrl.v
+	$(PYTHON) -m epiq.gates build/ctrl/epiq_ctrl.v build/ctrl/epiq_ctrl.spice
+
+# logic bench: Icarus on the RTL (the clock gate's behavioural model) and the
+# envelope plant; fails on a failed check, an unknown output or no figures
+logic:
+	@command -v iverilog >/dev/null && command -v vvp >/dev/null || { echo "logic: iverilog or vvp missing"; exit 1; }
+	@mkdir -p build/logic
+	@iverilog -g2012 -DEPIQ_BEHAVIOURAL -o build/logic/epiq_ctrl_tb.vvp $(CTRL_RTL) tb/epiq_plant.sv tb/epiq_ctrl_tb.sv
+	@vvp -n build/logic/epiq_ctrl_tb.vvp > build/logic/epiq_ctrl_tb.log; status=$$?; \
+	  grep -E "^(FAIL|[a-z_]+ = )" build/logic/epiq_ctrl_tb.log; \
+	  [ $$status -eq 0 ] || { tail -5 build/logic/epiq_ctrl_tb.log; echo "logic: vvp exited with $$status"; exit 1; }; \
+	  grep -q "^failures = 0$$" build/logic/epiq_ctrl_tb.log && grep -q "^unknown_outputs = 0$$" build/logic/epiq_ctrl_tb.log \
+	    || { echo "logic: the bench failed or printed no figures"; exit 1; }

@@ -233,3 +233,47 @@ signoff/epiq.toml model --corner tt`, core extracted.
 | the describing function found no gate bias at an XIN amplitude of 0.29 V | XOUT's swing was iterated from the small-signal stage (1.87 times XIN's), which took XOUT's trough far below VSS, where Mn conducts backwards and the iteration ran away | XOUT's swing is the first consistent one counted up from that of a stage with no gain, and an amplitude at which Gm reaches zero first lies beyond the steady one |
 | jitter 23 ns at tt from 1.0 mV rms of noise | the first stage's output noise was referred to XIN by its gain at each frequency, and the AC coupling makes that gain small below 1 kHz | the output noise is referred by the gain at the crystal's frequency, as an edge moves by the output's noise over the output's slope: 9.8 ns |
 | steady amplitude 295.1 mV against 280.5 mV from the transistors (tt) | the model holds XOUT's mean at XIN's, while in the transistors XOUT's mean sits about 50 mV lower (osc bench, tt: XIN 108.8 to 574.3 mV, XOUT 5.3 to 577.0 mV), so their trough reaches triode at a smaller amplitude | kept and stated; the start-up time moves by ln(295.1 / 280.5) / 15.9 s, 3 ms |
+
+## 8. Controller (epiq_ctrl)
+
+The controller is rtl/epiq_ctrl.sv with the clock-gate wrapper rtl/epiq_ctrl_icg.sv.
+`make ctrl` maps it with yosys (rtl/synth.tcl) and writes the SPICE subcircuit with
+epiq/gates.py. `make logic` runs the Icarus bench tb/epiq_ctrl_tb.sv around the
+envelope plant tb/epiq_plant.sv. The netlist has 97 cells, 24 flops, 2 clock gates
+and 1000 transistors: 20 dfrtp_1, 4 dfxtp_1 and 2 dlclkp_1 make 696 of them, and
+the logic makes 304.
+
+| case | cause | fix |
+|---|---|---|
+| a first mapping of 117 cells and 1281 transistors | a synchronous 14-bit count needs an adder, the thermometer was written as 13 compares, and the default abc script maps for delay | a ripple down-counter (one flop and one inverter a stage), the thermometer from P(n) = (g >= dh + n) on the code's halves, and abc with `dch -f; amap` using only _1 cells and inv_1: 1000 transistors |
+| with one clock gate, 11 flops ran at CLK, about 9 nA by the kit's Liberty against a budget of 8 nA | the synchronisers and the code register only matter in a window, yet ran at every edge | a second gate from CLK itself, enabled by DET, clocks them for 64 edges in 2^14 |
+| the logic bench found windows 128 to 8192 cycles apart | the window was decoded as the count's upper bits all ones; in a ripple borrow the lower bits rise before the borrowing bit falls, so a passing state had them all ones and DET glitched | the window is the upper bits all zeros (c from 63 down to 0), a state that no borrow passes; reset value 79, with bits 0 to 3 and 6 held inverted so that every stage is a reset flop |
+| every output counted unknown in the bench's first run | Icarus's `$isunknown` on a concatenation of the outputs returned 1 with every bit known | the bench tests the reduction XOR against x |
+
+Two slips a designer could make, tried on a copy: the floor compare off by one
+(k > 8 instead of k > 7) fails the bench when the detector reads A over both
+thresholds (k stays at 8); a reset released on the first edge fails the first
+window's timing (17 edges, not 18).
+
+Gate level in ngspice, tt, 27 C, 1.8 V, the kit's standard-cell SPICE, from
+`make ctrl && cd benches && ngspice -b ctrl_gates.spice` (1000-transistor netlist,
+4.09 ms of CLK, one thread):
+
+| figure | value |
+|---|---|
+| k in fixed mode (AREG = 0), and during the two synchroniser edges | 16 (S), 16 |
+| DET's rise after RDY's | at the 18th CLK edge (2 to release, 16 to the window) |
+| window length | 64 cycles |
+| k after the window with DHI = DLO = 1 | 15 |
+| supply current, fixed mode (cycles 2 to 8) | 1.55 nA |
+| supply current, regulation outside a window (cycles 100 to 132) | 4.66 nA |
+| supply current, inside a window (cycles 40 to 88) | 8.16 nA |
+| CPU time | 145 s wall (142 s user) |
+
+In fixed mode no flop is clocked, but both gates' latches still see CLK: most of
+the 1.55 nA. Averaged over 2^14 cycles regulation costs about 4.7 nA, within the
+8 nA budget. What is left: the ripple counter's stages are clocked by the stage
+before them, 13 generated clocks that the stock flow of step 6 must be told about
+(or that step must replace them); a GM change during regulation keeps d = S - k, so
+k moves with S at once and stays within 7 to S but does not return to S; where S
+falls below d + 7, k rests on the floor 7 until windows have counted d down.
