@@ -124,3 +124,32 @@ def duty(values, low, high, path):
     axes.set_ylabel("CLK duty (%)")
     axes.set_title(f"duty at each corner; limits {low:g} and {high:g} %")
     _save(figure, path)
+
+
+def ampdet(corners, samples, lowest, highest, path):
+    """Detector thresholds A_lo and A_hi at each corner, with the mismatch samples at tt.
+
+    corners: {corner: (a_lo mV, a_hi mV)}; samples: [(a_lo mV, a_hi mV)] at tt;
+    lowest, highest: the bounds on A_lo and A_hi in mV.
+    """
+    figure, axes = plt.subplots(figsize=SIZE)
+    names = list(corners)
+    for i, corner in enumerate(names):
+        lo, hi = corners[corner]
+        axes.plot([i, i], [lo, hi], color=COLOURS.get(corner), linewidth=2)
+        axes.plot([i], [lo], "v", color=COLOURS.get(corner))
+        axes.plot([i], [hi], "^", color=COLOURS.get(corner))
+        axes.annotate(f"{hi / lo:.3f}", (i, hi), textcoords="offset points", xytext=(8, -4), fontsize=8)
+    if samples:
+        spread = np.linspace(-0.25, 0.25, len(samples))
+        at = names.index("tt")
+        for offset, (lo, hi) in zip(spread, samples):
+            axes.plot([at + 0.5 + offset] * 2, [lo, hi], color="grey", linewidth=0.8)
+    axes.axhline(lowest, color="k", linestyle=":", linewidth=1, label=f"A_lo >= {lowest:.0f} mV")
+    axes.axhline(highest, color="k", linestyle="--", linewidth=1, label=f"A_hi <= {highest:.0f} mV")
+    axes.set_xticks(list(range(len(names))) + ([names.index("tt") + 0.5] if samples else []))
+    axes.set_xticklabels(names + (["tt, mismatch"] if samples else []))
+    axes.set_ylabel("peak amplitude at XIN (mV)")
+    axes.set_title("epiq_ampdet: A_lo (down) and A_hi (up), ratio beside")
+    axes.legend(fontsize=8, loc="upper left")
+    _save(figure, path)

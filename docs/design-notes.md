@@ -233,3 +233,53 @@ signoff/epiq.toml model --corner tt`, core extracted.
 | the describing function found no gate bias at an XIN amplitude of 0.29 V | XOUT's swing was iterated from the small-signal stage (1.87 times XIN's), which took XOUT's trough far below VSS, where Mn conducts backwards and the iteration ran away | XOUT's swing is the first consistent one counted up from that of a stage with no gain, and an amplitude at which Gm reaches zero first lies beyond the steady one |
 | jitter 23 ns at tt from 1.0 mV rms of noise | the first stage's output noise was referred to XIN by its gain at each frequency, and the AC coupling makes that gain small below 1 kHz | the output noise is referred by the gain at the crystal's frequency, as an edge moves by the output's noise over the output's slope: 9.8 ns |
 | steady amplitude 295.1 mV against 280.5 mV from the transistors (tt) | the model holds XOUT's mean at XIN's, while in the transistors XOUT's mean sits about 50 mV lower (osc bench, tt: XIN 108.8 to 574.3 mV, XOUT 5.3 to 577.0 mV), so their trough reaches triode at a smaller amplitude | kept and stated; the start-up time moves by ln(295.1 / 280.5) / 15.9 s, 3 ms |
+
+## 8. Amplitude detector (epiq_ampdet)
+
+MI (nfet W/L = 0.5/2 um, gate on XIN, source on VSS through a DET switch) carries a
+mean current I_U·I0(A/nU_T), I_U being its current at XIN's mean. XIN's mean reaches
+XLP through two lvt PMOS back to back (gates and well on their middle node, an odd
+I-V, so a symmetric swing leaves XLP on the mean) into 1 pF; this low-pass is biased
+by nothing and runs whatever DET does. Banks of MI's unit on XLP, 7 and 17 units,
+face two-unit PMOS copies of MI's current (diode filtered by 2 pF of NMOS gate), so
+DLO rises where I0(x) = 3.5 and DHI where I0(x) = 8.5: unit counts and nU_T only.
+NMOS cascodes on IDET's diode hold MI's and the banks' drains near 0.25 V. Each
+comparison node drives two inverters starved from IDET (with an eighth of a unit of
+hysteresis current), an inverter and a NOR with DET's complement, so DLO and DHI are
+low while DET is low. Figures come from `signoff sim signoff/epiq.toml ampdet
+--corner CORNER` on the schematic (the ampdet bench, with XIN's DC level that of the
+gain device at 4.5·IREF/I0(A/nU_T)).
+
+| case | cause | fix |
+|---|---|---|
+| XLP rose 8 mV when OLO swung to VDD and 18 mV with OHI too, and OLO hung at 0.74 V 48 cycles after DET at 130 mV (scratch deck, tt) | the banks' gate-drain overlap, 0.47 fF a unit, coupled the comparison nodes' swing into XLP, against the decision | cascodes on IDET's diode hold the banks' drains near 0.25 V, and XLP carries 1 pF: a DET edge moves XLP by about 2 mV and back |
+| XIN's capacitance 13.9 fF with DET high and 8.2 fF low, a 5.8 fF step (tt) | MI's channel charge, which DET switches, grows with its gate area at XIN's level: W/L = 1/4 um, 4 um2 | MI and the bank units 0.5/2 um (1 um2): a 1.05 fF step; MI's sigma(VT) of 3.4 mV moves both thresholds alike |
+| thresholds 130.8 and 177.7 mV with 5 and 13 bank units against one PMOS unit (tt) | the thresholds follow an effective nU_T of about 43 mV, not 37 mV: MI passes moderate inversion at the swing's peaks | 3.5 and 8.5 (7 and 17 units against two): 114.0 and 160.9 mV |
+| the first bench run stopped on its control lines | `>` and `<` in ngspice control lines redirect output and input | gt and lt |
+
+Runs of 2026-12-26, schematic, wire loads estimated in the cell:
+
+| corner | A_lo mV | A_hi mV | ratio | settle (cycles) | C on / off fF | step fF | q per edge fC | I on nA | I off nA |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 113.96 | 160.87 | 1.412 | 24.4 | 7.03 / 5.99 | 1.05 | 0.41 | 88.4 | 0.047 |
+| ss_cold | 102.89 | 145.06 | 1.410 | 33.5 | 6.88 / 5.97 | 0.92 | 0.63 | 82.7 | 0.032 |
+| ss_hot | 129.25 | 182.49 | 1.412 | 22.4 | 7.08 / 6.16 | 0.92 | 0.44 | 89.5 | 0.076 |
+| ff_hot | 127.67 | 180.38 | 1.413 | 17.0 | 7.81 / 6.62 | 1.19 | 0.43 | 116.8 | 0.99 |
+
+The figure docs/plots/ampdet.png (thresholds at each corner and the ten mismatch
+samples) is drawn from these runs by `plots.ampdet` in epiq/plots.py.
+
+Mismatch, 10 fixed-seed samples at tt (`signoff sim signoff/epiq.toml ampdet --corner tt
+--samples 10 -j 2`): A_lo 102.4 to 128.2 mV (sigma 7.4), A_hi 154.0 to 173.5 mV
+(sigma 7.3), ratio 1.345 to 1.505 (sigma 0.050), settle 21.5 to 29.7 cycles, step 0.97
+to 1.10 fF, charge at most 0.41 fC, 86.9 to 93.9 nA. The supply figure is the
+detector's own current plus IDET (50 nA of it).
+
+What is left: the ratio's sigma of 0.050 puts a 30-sample run within about 3 sigma of
+1.30, and A_lo's sigma of 7.4 mV within reach of 95 mV; the banks and the PMOS
+copies, which XIN does not see, can grow for it. At tt A_hi sits 6 mV above the
+plan's 155 mV, still under the k = 10 level. Settling is counted at 80 and 350 mV
+and 15 % either side of each threshold; nearer a threshold it is slower. The
+low-pass is unbiased: its off current sets a time constant of milliseconds at tt and
+more at ss_cold, and the n-well's junction to the substrate, which the schematic
+lacks, leaks from its middle node; both want a check on the extracted cell.
