@@ -141,7 +141,7 @@ test: pytest layout signoff pending
 pytest: $(VENV)
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(VENV) tools layout
+signoff: $(VENV) tools layout ctrl
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 pending:
@@ -162,7 +162,9 @@ ctrl: $(VENV) build/ctrl/epiq_ctrl.v
 	$(PYTHON) -m epiq.gates build/ctrl/epiq_ctrl.v build/ctrl/epiq_ctrl.spice
 
 # logic bench: Icarus on the RTL (the clock gate's behavioural model) and the
-# envelope plant; fails on a failed check, an unknown output or no figures
+# envelope plant. It prints its figures, and the rows logic_bench and
+# logic_reset judge failures and unknown_outputs; it fails itself when vvp
+# breaks or a figure is missing.
 logic:
 	@command -v iverilog >/dev/null && command -v vvp >/dev/null || { echo "logic: iverilog or vvp missing"; exit 1; }
 	@mkdir -p build/logic
@@ -170,5 +172,5 @@ logic:
 	@vvp -n build/logic/epiq_ctrl_tb.vvp > build/logic/epiq_ctrl_tb.log; status=$$?; \
 	  grep -E "^(FAIL|[a-z_]+ = )" build/logic/epiq_ctrl_tb.log; \
 	  [ $$status -eq 0 ] || { tail -5 build/logic/epiq_ctrl_tb.log; echo "logic: vvp exited with $$status"; exit 1; }; \
-	  grep -q "^failures = 0$$" build/logic/epiq_ctrl_tb.log && grep -q "^unknown_outputs = 0$$" build/logic/epiq_ctrl_tb.log \
-	    || { echo "logic: the bench failed or printed no figures"; exit 1; }
+	  grep -q "^failures = [0-9]*$$" build/logic/epiq_ctrl_tb.log && grep -q "^unknown_outputs = [0-9]*$$" build/logic/epiq_ctrl_tb.log \
+	    || { echo "logic: the bench printed no failures or unknown_outputs figure"; exit 1; }

@@ -35,7 +35,8 @@ module epiq_ctrl (
   // ---- mode and clocks -------------------------------------------------------
   logic run;                 // regulation allowed; 0 is the asynchronous reset
   logic gclk, wclk;          // CLK while run; CLK while DET
-  assign run = AREG & RDY & EN;
+  logic gm_same;             // GM as when the loop left its reset
+  assign run = AREG & RDY & EN & gm_same;
 
   epiq_ctrl_icg u_gate_run (.CLK(CLK), .GATE(run), .GCLK(gclk));  // fixed mode clocks nothing
   epiq_ctrl_icg u_gate_det (.CLK(CLK), .GATE(DET), .GCLK(wclk));  // from CLK itself, not cascaded
@@ -45,6 +46,19 @@ module epiq_ctrl (
   always_ff @(posedge gclk or negedge run)
     if (!run) {rst_n, sync_run} <= 2'b00;
     else      {rst_n, sync_run} <= {sync_run, run};  // run is 1 here: no tie cell
+
+  // ---- start code held while the loop runs ------------------------------------
+  // Two latches follow GM while the loop is in reset (both synchroniser flops
+  // at 0) and hold it while the loop runs. A GM pin that moves while the loop
+  // runs differs from its latch, so run falls and resets the loop at once
+  // (k = S by the mask below); with both flops reset the latches take the new
+  // code, run rises again, and the reset releases on two edges as after RDY.
+  // The latches open only once both flops have reset, so the reset pulse
+  // outlasts the flops' own reset.
+  logic [1:0] gml;
+  always_latch
+    if (!rst_n && !sync_run) gml <= {GM1, GM0};
+  assign gm_same = (gml == {GM1, GM0});
 
   // ---- interval and window count -----------------------------------------------
   // Ripple down-counter c: stage i toggles when c[i-1] rises, i.e. when the bits

@@ -14,8 +14,9 @@ read_liberty -lib $liberty
 read_slang rtl/epiq_ctrl_icg.sv rtl/epiq_ctrl.sv --top epiq_ctrl
 hierarchy -check -top epiq_ctrl
 synth -top epiq_ctrl -flatten
-# flops: only _1 cells (dfxtp_1 without reset, dfrtp_1 with one)
-dfflibmap -liberty $liberty -dont_use *_2 -dont_use *_4 -dont_use *_8 -dont_use *dfbbn* -dont_use *dfbbp*
+# flops and the two GM latches: only _1 cells (dfxtp_1 without reset, dfrtp_1
+# with one, dlxtp_1), no isolation latches
+dfflibmap -liberty $liberty -dont_use *_2 -dont_use *_4 -dont_use *_8 -dont_use *dfbbn* -dont_use *dfbbp* -dont_use *lpflow*
 opt_clean
 # area-oriented mapping (amap) after choice computation; _1 and smaller cells only,
 # no isolation cells, and inv_1 (2 devices) rather than clkinv_1 (3)

@@ -2,7 +2,8 @@
 // epiq_ctrl_tb: self-checking logic bench of the controller around the plant
 // -----------------------------------------------------------------------------
 // Phases: power-up with RDY low; RDY rises and the loop regulates from S = 16 for
-// 14 s; AREG falls inside a window and rises again; GM changes; RDY falls and
+// 14 s; AREG falls inside a window and rises again; GM changes (k to the new S
+// at once, and the loop starts again); RDY falls and
 // rises; the detector forced under, then over both thresholds (k stays at S,
 // then goes down to 7 and stays); EN falls inside a window. Checked all along:
 // k in 7..S and KT a thermometer; with AREG, RDY or EN low, k = S and DET = 0 at
@@ -79,6 +80,9 @@ module epiq_ctrl_tb;
     if (run_now() && !run_prev) begin run_edge = edges; last_rise = -1; end
     run_prev = run_now();
   end
+
+  // a GM change while the loop runs restarts it, as an enable does
+  always @(GM1 or GM0) if (run_now()) begin run_edge = edges; last_rise = -1; end
 
   int  k_before;
   bit  [1:0] sample;
@@ -164,16 +168,16 @@ module epiq_ctrl_tb;
     repeat (INTERVAL + 100) @(posedge CLK);         // first window from S: 16 -> 15
     check(code_k() == 15, $sformatf("after AREG's return k = %0d, not 15", code_k()));
 
-    // GM changes: k <= S at once, never under 7
+    // GM changes: k returns to the new S at once, and the loop starts again
     #(PERIOD * 0.3);
     {GM1, GM0} = 2'b00;
-    #0.001 check(code_k() <= 8 && code_k() >= 7, "GM = 00: k outside 7..8");
+    #0.001 check(code_k() == 8, "GM = 00: k != S = 8 at once");
     #(PERIOD * 3.0);
     {GM1, GM0} = 2'b11;
-    #0.001 check(code_k() == 19, "GM = 11: k != S - 1");
+    #0.001 check(code_k() == 20, "GM = 11: k != S = 20 at once");
     #(PERIOD * 3.0);
     {GM1, GM0} = 2'b10;
-    #0.001 check(code_k() == 15, "GM = 10: k != 15");
+    #0.001 check(code_k() == 16, "GM = 10: k != S = 16 at once");
 
     // RDY falls inside a window; rises again and the first window follows
     wait_inside_window(10);
@@ -197,7 +201,7 @@ module epiq_ctrl_tb;
     EN = 1'b0;
     #0.001 check(code_k() == code_s() && !DET, "EN low: k != S at once");
     #(PERIOD * 20.0);
-    check(first_checked == 3, $sformatf("%0d first windows seen, not 3", first_checked));
+    check(first_checked == 4, $sformatf("%0d first windows seen, not 4", first_checked));
 
     $display("held_k = %0d", held_k);
     $display("held_mv = %0.1f", held_mv);

@@ -19,8 +19,8 @@ module epiq_plant #(
   parameter real K_CRIT  = 3.6,      // half units of IREF at |Rneg| = Rm, small signal
   parameter real RM      = 70.0e3,   // Ohm, bench crystal
   parameter real LM      = 7863.5,   // H
-  parameter real A_LO    = 0.1072,   // V, detector thresholds at tt
-  parameter real A_HI    = 0.1501,
+  parameter real A_LO    = 0.11396,  // V, detector thresholds at tt (ampdet bench)
+  parameter real A_HI    = 0.16087,
   parameter real F_CLK   = 32768.0,  // Hz
   parameter int  STEP    = 64,       // cycles a step of the envelope
   parameter int  VALID   = 40        // cycles from DET's rise to valid DHI, DLO
