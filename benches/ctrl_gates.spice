@@ -53,7 +53,7 @@ echo "k_window = $&k_window"
 echo "k_after = $&k_after"
 echo "det_edges_after_rdy = $&det_edge"
 echo "det_cycles = $&det_cycles"
-let det_gm_edges = floor((t_det_gm - 4040.5u) / tp)
+let det_gm_edges = floor((t_det_gm - 4040.5u) / tp) + 1
 echo "k_after_gm_change = $&k_gm (S = 20)"
 echo "det_edges_after_gm_change = $&det_gm_edges"
 let na_fixed = -1e9 * i_fixed

@@ -37,7 +37,7 @@ CLOAD    clk    0      20f
 CRDY     rdy    0      5f
 
 .option klu
-.save v(xin) v(clk) v(rdy) v(xdut.det) v(xdut.dhi) v(xdut.dlo) i(vdd) v(xdut.kt0) v(xdut.kt1) v(xdut.kt2) v(xdut.kt3) v(xdut.kt4) v(xdut.kt5) v(xdut.kt6) v(xdut.kt7) v(xdut.kt8) v(xdut.kt9) v(xdut.kt10) v(xdut.kt11) v(xdut.kt12)
+.save v(vdd) v(xin) v(clk) v(rdy) v(xdut.det) v(xdut.dhi) v(xdut.dlo) i(vdd) v(xdut.kt0) v(xdut.kt1) v(xdut.kt2) v(xdut.kt3) v(xdut.kt4) v(xdut.kt5) v(xdut.kt6) v(xdut.kt7) v(xdut.kt8) v(xdut.kt9) v(xdut.kt10) v(xdut.kt11) v(xdut.kt12)
 
 .control
 set num_threads=1

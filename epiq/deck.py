@@ -59,9 +59,9 @@ CRDY     rdy      0   5f
 
 
 def dut(name="XDUT", xin="xin", xout="xout", clk="clk", rdy="rdy", vdd="vdd", en="en", gm1="gm1", gm0="gm0",
-        areg="areg"):
-    """One instance of the top level, pins in the order of its subcircuit."""
-    return f"{name:<8} {vdd} 0 {en} {gm1} {gm0} {areg} {xin} {xout} {clk} {rdy} epiq"
+        areg="areg", top="epiq"):
+    """One instance of the top level (or of fixed_top's), pins in the order of its subcircuit."""
+    return f"{name:<8} {vdd} 0 {en} {gm1} {gm0} {areg} {xin} {xout} {clk} {rdy} {top}"
 
 
 # The controller's outputs: the thermometer KT0..KT12 (KTj = 1 for k >= j + 8,
@@ -99,6 +99,29 @@ XBIAS    vdd 0 en clk det {CODE_NODES} iref xout isq irf idet eni epiq_bias
 XCORE    vdd 0 xin xout irf epiq_pierce
 XSQ      vdd 0 eni xin isq clk rdy epiq_squarer
 XDET     vdd 0 det xin idet dhi dlo epiq_ampdet"""
+
+
+def fixed_top(gm1=1, gm0=0):
+    """The top level in fixed mode with the controller left out: subcircuit epiq_fixed.
+
+    Its pins are the top level's. The controller's outputs are tied to what its
+    combinational logic gives with AREG low: k = S for the pins GM1, GM0 given
+    here, and DET = 0. A bench that reads analog figures in fixed mode and
+    runs many decks (the model) uses it, since the controller's 1064
+    transistors would make each time point about four times dearer; CLK then
+    misses the load of the controller's two clock-gate inputs.
+    """
+    k = start_code(gm1, gm0)
+    code = " ".join("VDD" if k >= j + 8 else "VSS" for j in range(13))
+    return f""".subckt epiq_fixed VDD VSS EN GM1 GM0 AREG XIN XOUT CLK RDY
+* fixed mode, k = S = {k}, DET = 0
+XREF   VDD VSS ENI IREF PGREF PGREF epiq_ref
+XBIAS  VDD VSS EN CLK VSS {code}
++      IREF XOUT ISQ IRF IDET ENI epiq_bias
+XCORE  VDD VSS XIN XOUT IRF epiq_pierce
+XSQ    VDD VSS ENI XIN ISQ CLK RDY epiq_squarer
+XDET   VDD VSS VSS XIN IDET DHI DLO epiq_ampdet
+.ends epiq_fixed"""
 
 
 def includes(header, netlist):

@@ -28,7 +28,10 @@
 # Parameters come from simulations of the blocks at the corner, through the
 # sign-off's header and netlist (the drawn core extracted), taken at the
 # block's ports: DC sweeps give gm, go, Gf, I0; AC gives the capacitances;
-# a transient gives the bias's wake time; .noise gives v_n.
+# a transient gives the bias's wake time; .noise gives v_n. The decks hold the
+# IP in fixed mode with the controller left out (deck.fixed_top): its outputs
+# are constants there, and its transistors would make every deck about four
+# times slower.
 import json
 import math
 import sys
@@ -332,8 +335,9 @@ SWEEP = 5e-3                    # DC slopes over +-5 mV of the bias point
 def on_board(env, gm1, gm0):
     """The IP on the crystal board with its motional branch removed, and the start of .control."""
     return f"""{deck.includes(env['SIGNOFF_HEADER'], env['SIGNOFF_NETLIST'])}
+{deck.fixed_top(gm1, gm0)}
 {deck.pins(float(env["SIGNOFF_VDD"]), gm1=gm1, gm0=gm0)}
-{deck.dut()}
+{deck.dut(top='epiq_fixed')}
 XBOARD   xin xout vpad 0 xtal_board
 * 1 A into XIN out of XOUT, in place of the motional branch
 IAC      xout xin dc 0 ac 1
@@ -369,13 +373,14 @@ def held_deck(env, gm1, gm0, v_xin, v_xout):
     f = crystal.read().f
     return f"""* model: port admittances at {env['SIGNOFF_CORNER']}, GM1={gm1} GM0={gm0}
 {deck.includes(env['SIGNOFF_HEADER'], env['SIGNOFF_NETLIST'])}
+{deck.fixed_top(gm1, gm0)}
 {deck.pins(vdd, gm1=gm1, gm0=gm0)}
 * IP, XIN driven; its clock drives the load on clk
-{deck.dut('XIPP', 'xpi', 'xpo', 'clk', 'rdy')}
+{deck.dut('XIPP', 'xpi', 'xpo', 'clk', 'rdy', top='epiq_fixed')}
 VPI      xpi 0 dc {v_xin:.9g} ac 1
 VPO      xpo 0 dc {v_xout:.9g}
 * IP, XOUT driven
-{deck.dut('XIPQ', 'xqi', 'xqo', 'clkq', 'rdyq')}
+{deck.dut('XIPQ', 'xqi', 'xqo', 'clkq', 'rdyq', top='epiq_fixed')}
 VQI      xqi 0 dc {v_xin:.9g}
 VQO      xqo 0 dc {v_xout:.9g} ac 1
 XLDQ     clkq 0 0 vhost vhost clkbq sky130_fd_sc_hd__inv_2
@@ -422,7 +427,8 @@ RAREG    0      areg 1k
 CRDY     rdy    0  5f
 XLOAD    clk 0 0 vhost vhost clk_y sky130_fd_sc_hd__inv_2
 CCLK     clk    0  20f
-{deck.dut()}
+{deck.fixed_top()}
+{deck.dut(top='epiq_fixed')}
 XBOARD   xin xout vpad 0 xtal_board
 XXTAL    xin xout xtal_motional vpreset=0
 .save v(xin)

@@ -4,24 +4,30 @@ Epiq is a 32.768 kHz crystal oscillator for the always-on domain of a microcontr
 built in SKY130 1.8 V devices as hand-written SPICE. A current-starved NMOS Pierce
 stage drives the crystal, with a weak-inversion PMOS pseudo-resistor as its feedback
 bias. Its current comes from a resistorless Oguey reference through a cascoded mirror
-whose ratio is set by two static gm-select pins, and a low-current squarer turns the
-crystal node into a rail-to-rail clock.
+and a thermometer DAC, whose start code is set by two static gm-select pins, and a
+low-current squarer turns the crystal node into a rail-to-rail clock. With the pin
+AREG high, an amplitude detector and a small controller in standard-cell logic lower
+the Pierce current once the clock runs (amplitude regulation).
 
 ## 1. Block diagram
 
 ```
  EN, CLK -----------------------------+
                                       |  ENI = EN or CLK
-   +-------------+    IREF    +-------v--------+   IXO = N*IREF   +-------------+
+   +-------------+    IREF    +-------v--------+  IXO = k*IREF/2  +-------------+
    |  epiq_ref   |----------->|   epiq_bias    |----------------->| epiq_pierce |-- XOUT --+
    | Oguey core  |   25 nA    | cascoded mirror|   IRF            | Mn, Rf      |          |
-   | + start-up  |<-- ENI ----| N = 4/6/8/10   |----------------->|             |-- XIN --+|
-   +-------------+            +--^---------+---+                  +-------------+         ||
- GM1, GM0 -----------------------+         | ISQ, ENI                             crystal ||
-                                    +------v--------+                           C0, pads, ||
-                                    | epiq_squarer  |<------ XIN through Cc ---- 2x14 pF --+|
-                                    |               |-----> CLK (rail to rail)             |
-                                    +---------------+                          XOUT pin ---+
+   | + start-up  |<-- ENI ----| thermometer DAC|----------------->|             |-- XIN --+|
+   +-------------+            +--^-----+---+---+                  +-------------+         ||
+          KT0..KT12 (code k) ----+     |   | IDET while DET                        crystal ||
+   +-------------+               ISQ   |   +-------> +-------------+            C0, pads, ||
+   |  epiq_ctrl  |--- DET -------------|------------>| epiq_ampdet |<--- XIN -- 2x14 pF --+|
+   | logic on CLK|<-- DHI, DLO --------|-------------+-------------+                       |
+   |             |<-- GM1, GM0, AREG   |                                                   |
+   |             |<-- RDY ---- +-------v--------+                                          |
+   +-------------+             | epiq_squarer   |<------ XIN through Cc                    |
+                               |                |-----> CLK (rail to rail), RDY            |
+                               +----------------+                            XOUT pin -----+
 ```
 
 ## 2. Pins
@@ -32,14 +38,20 @@ The top subcircuit `epiq` (cells/epiq.spice) has the following pins.
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V, 0 to 70 C |
 | EN | input | 1 runs the oscillator; 0 lets CLK end its phase low, then powers every branch down and holds CLK at 0; it drives gates only |
-| GM1, GM0 | input, static | Pierce current N x IREF with N = 4 + 4 GM1 + 2 GM0; every row holds at the default code GM1 = 1, GM0 = 0 (N = 8) |
-| XIN | analog | crystal input node, Pierce gate and squarer input |
+| GM1, GM0 | input, static | start code: Pierce current N x IREF with N = 4 + 4 GM1 + 2 GM0, code S = 2N half units; every row holds at the default GM1 = 1, GM0 = 0 (N = 8); a change while the loop regulates returns the code to the new S at once |
+| AREG | input, static | 0: fixed current N x IREF, the mode every locked row judges; 1: amplitude regulation once RDY is high |
+| XIN | analog | crystal input node, Pierce gate, squarer and detector input |
 | XOUT | analog | crystal output node, Pierce drain |
 | CLK | output | rail-to-rail 32.768 kHz clock for one standard-cell input plus 20 fF |
+| RDY | output | 1 while CLK is released (the squarer's ready state); 0 in power-down, before the first whole phase and after the clock stops |
 
-The four blocks are one subcircuit a file in cells/: epiq_ref (the reference),
-epiq_bias (the mirror), epiq_pierce (the Pierce stage and its pseudo-resistor) and
-epiq_squarer. The reference's loop is brought out as two ports (PDIODE, PMIRROR),
+The five analog blocks are one subcircuit a file in cells/: epiq_ref (the
+reference), epiq_bias (the mirror and the DAC), epiq_pierce (the Pierce stage and its
+pseudo-resistor), epiq_squarer and epiq_ampdet (the amplitude detector). The
+controller epiq_ctrl is synthesisable SystemVerilog in rtl/; `make ctrl` maps it with
+yosys to the kit's sky130_fd_sc_hd cells and writes its gate-level netlist as a SPICE
+subcircuit of the kit's cells (build/ctrl/epiq_ctrl.spice, never committed), which the
+top level instantiates, so every whole-IP bench simulates it on transistors. The reference's loop is brought out as two ports (PDIODE, PMIRROR),
 which the top level joins, so that its loop margin is measured on the drawn cell.
 
 After EN rises, CLK stays low until the squarer's ready count has seen 5 to 10 cycles
