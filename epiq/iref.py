@@ -33,7 +33,7 @@ def circuit(header, netlist, vdd, supply=None):
     """The IP's analog blocks wired as its top level, an ammeter between the reference and the bias block, and the crystal board.
 
     The controller is left out: in fixed mode it gives k = S and DET = 0 by
-    combinational logic, which sources here hold, and its 1400 transistors
+    combinational logic, which sources here hold, and its 1064 transistors
     would multiply the CPU time of every corner and mismatch sample.
     """
     return f"""{deck.includes(header, netlist)}

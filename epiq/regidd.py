@@ -5,7 +5,7 @@
 # (fixed mode) and at k = 9 and 8, the levels the regulation holds near
 # 150 and 130 mV at XIN; the crystal is preset at that level. The supply
 # current is the time-weighted mean over whole CLK cycles of the last
-# millisecond. The controller is left out (its 1400 transistors would
+# millisecond. The controller is left out (its 1064 transistors would
 # multiply the CPU time); its regulated-mode clocking is the Liberty
 # estimate that the design notes give, and is not in these figures.
 import sys
