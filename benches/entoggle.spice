@@ -23,14 +23,14 @@ RGM0     gm0s   gm0    1k
 
 * ---- crystal running: preset to 250 mV at XIN, 83 to 92 % of the steady one --
 * step on Cm = A * C_XIN / Cm, C_XIN = 18.7 pF as the osc bench converts it
-XRUN     vdd    0      en    gm1   gm0   xinr  xoutr clkr  epiq
+XRUN     vdd    0      en    gm1   gm0   xinr  xoutr clkr  rdyr  epiq
 XBOARDR  xinr   xoutr  vdd   0     xtal_board
 XXTALR   xinr   xoutr  xtal_motional  vpreset={0.25*18.7p/3f}
 XLOADR   clkr   0      0     vdd   vdd   clkbr sky130_fd_sc_hd__inv_2
 CLOADR   clkr   0      20f
 
 * ---- crystal still -----------------------------------------------------------
-XSTILL   vdd    0      en    gm1   gm0   xins  xouts clks  epiq
+XSTILL   vdd    0      en    gm1   gm0   xins  xouts clks  rdys  epiq
 XBOARDS  xins   xouts  vdd   0     xtal_board
 XXTALS   xins   xouts  xtal_motional  vpreset=0
 XLOADS   clks   0      0     vdd   vdd   clkbs sky130_fd_sc_hd__inv_2

@@ -23,7 +23,7 @@ VNOISE   xn     0      trrandom(2 1u 0 0.5m 0)
 RS       xs     xin    1k
 CXIN     xin    0      15p
 
-XSQ      vdd    0      en     xin   isq   clk   epiq_squarer
+XSQ      vdd    0      en     xin   isq   clk   rdy   epiq_squarer
 
 * clock load
 XLOAD    clk    0      0      vdd   vdd   clkb  sky130_fd_sc_hd__inv_2

@@ -15,7 +15,7 @@ RGM1     gm1s   gm1    1k
 VGM0     gm0s   0      0
 RGM0     gm0s   gm0    1k
 
-XEPIQ    vdd    0      en     gm1   gm0   xin   xout  clk   epiq
+XEPIQ    vdd    0      en     gm1   gm0   xin   xout  clk   rdy   epiq
 
 * crystal board, motional branch removed
 XBOARD   xin    xout   vdd    0     xtal_board

@@ -24,7 +24,7 @@ VSTEP    xm     0      pwl(0 0 100u 0 101u {step})
 RS       xs     xin    1k
 CXIN     xin    0      15p
 
-XSQ      vdds   0      en     xin   isq   clk   epiq_squarer
+XSQ      vdds   0      en     xin   isq   clk   rdy   epiq_squarer
 
 * clock load
 XLOAD    clk    0      0      vdd   vdd   clkb  sky130_fd_sc_hd__inv_2

@@ -12,7 +12,7 @@ VENE     ense   0      pwl(0 0 {ten} 0 {ten+1n} {vdd})
 RENE     ense   ene    1k
 RGM1E    vdde   gm1e   1k
 RGM0E    0      gm0e   1k
-XEPIQE   vdde   0      ene    gm1e  gm0e  xine  xoute clke  epiq
+XEPIQE   vdde   0      ene    gm1e  gm0e  xine  xoute clke  rdye  epiq
 XBOARDE  xine   xoute  vdde   0     xtal_board
 XXTALE   xine   xoute  xtal_motional  vpreset=0
 XLOADE   clke   0      0      vdde  vdde  clkbe sky130_fd_sc_hd__inv_2
@@ -23,7 +23,7 @@ VDDS     vdds   0      pwl(0 0 10u {vdd})
 RENS     vdds   ens    1k
 RGM1S    vdds   gm1s   1k
 RGM0S    0      gm0s   1k
-XEPIQS   vdds   0      ens    gm1s  gm0s  xins   xouts clks  epiq
+XEPIQS   vdds   0      ens    gm1s  gm0s  xins   xouts clks  rdys  epiq
 XBOARDS  xins   xouts  vdds   0     xtal_board
 XXTALS   xins   xouts  xtal_motional  vpreset=0
 XLOADS   clks   0      0      vdds  vdds  clkbs sky130_fd_sc_hd__inv_2

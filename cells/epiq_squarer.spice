@@ -2,7 +2,7 @@
 * epiq_squarer.spice: low-current squarer, crystal node to clock
 * ------------------------------------------------------------------------------
 
-.subckt epiq_squarer VDD VSS EN XIN ISQ CLK
+.subckt epiq_squarer VDD VSS EN XIN ISQ CLK RDY
 
 * enable inverter; L = 0.5 um against leakage at ff, 70 C
 XMEP  ENB   EN    VDD   VDD   sky130_fd_pr__pfet_01v8  w=0.84 l=0.5  nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -42,10 +42,14 @@ XMPASS2 PBQUIET PASSGATE PASSMID VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 nf=1 ad
 * 0.3 pF to VDD, so that supply steps reach gate and source alike
 XCQ   PBQUIET VDD   sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
-* The pass devices alone would slew PBQUIET by 0.85 V at 0.1 nA after EN, so
-* a switch joins PBQUIET to PB until TIMER, charged from PB, passes its
-* inverter's threshold, some 50 us after PB comes up at tt. At a DC operating
-* point TIMER sits at VDD and the switch is open, as in steady oscillation.
+* Settling timer. The pass devices alone would slew PBQUIET by 0.85 V at
+* 0.1 nA after EN, and IN needs the follower's full swing to come back onto
+* REP after EN or after a supply dip. Until TIMER, charged from PB, passes
+* its inverter's threshold (about 70 us after PB comes up at tt), START is
+* high: a switch joins PBQUIET to PB, the follower runs on ten times its
+* tail, and the ready count and CR are held empty, so CLK stays low. TIMER is
+* emptied by EN low and by DIP. At a DC operating point TIMER sits at VDD and
+* START is low, as in steady oscillation.
 * four units in series, about 1.4 nA
 XMTM1 TM1   PB    VDD   VDD   sky130_fd_pr__pfet_01v8  w=1    l=4    nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMTM2 TM2   PB    TM1   VDD   sky130_fd_pr__pfet_01v8  w=1    l=4    nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -55,12 +59,29 @@ XMTM4 TIMER PB    TM3   VDD   sky130_fd_pr__pfet_01v8  w=1    l=4    nf=1 ad=0.2
 XCT   TIMER VSS   sky130_fd_pr__cap_mim_m3_1 w=7  l=7
 * emptied in power-down
 XMTR  TIMER ENB   VSS   VSS   sky130_fd_pr__nfet_01v8  w=0.42 l=0.5  nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* emptied by DIP; low threshold, so DIP's few hundred mV empty it in ns
+XMTD  TIMER DIP   VSS   VSS   sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * START high until TIMER is up; L = 2 um limits the crowbar of the slow ramp
 XMSP  START TIMER VDD   VDD   sky130_fd_pr__pfet_01v8  w=0.42 l=2    nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMSN  START TIMER VSS   VSS   sky130_fd_pr__nfet_01v8  w=0.42 l=2    nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * switch, both kinds for every corner's PB
 XMWN  PBQUIET START PB  VSS   sky130_fd_pr__nfet_01v8  w=0.42 l=0.5  nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMWP  PBQUIET TIMER PB  VDD   sky130_fd_pr__pfet_01v8  w=0.42 l=0.5  nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* STB, START's complement, low while settling
+XMQP  STB   START VDD   VDD   sky130_fd_pr__pfet_01v8  w=0.42 l=0.5  nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMQN  STB   START VSS   VSS   sky130_fd_pr__nfet_01v8  w=0.42 l=0.5  nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* Dip detector. A supply dip that stops the bias leaves ISQ at zero when the
+* supply comes back; the return, coupled through XCX, then lifts DIP, which
+* empties TIMER. While the bias runs, the ISQ unit holds DIP at VSS against
+* the coupled current of a 10 us return (30 fF x 0.1 V/us = 3 nA) with no
+* static current, so a shallow dip that the bias rides through clears nothing.
+* 32 fF
+XCX   VDD   DIP   sky130_fd_pr__cap_mim_m3_1 w=4  l=4
+* one ISQ unit, 12.5 nA while the bias runs
+XMXS  DIP   ISQ   VSS   VSS   sky130_fd_pr__nfet_01v8  w=1    l=4    nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* held low in power-down
+XMXOFF DIP  ENB   VSS   VSS   sky130_fd_pr__nfet_01v8  w=0.42 l=0.5  nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * ------------------------------------------------------------------------------
 * replica of the first stage, input tied to output
@@ -91,6 +112,11 @@ XMF1  TF1   PB    VDD   VDD   sky130_fd_pr__pfet_01v8  w=1    l=4    nf=1 ad=0.2
 XMF2  TF2   PB    TF1   VDD   sky130_fd_pr__pfet_01v8  w=1    l=4    nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMF3  TF3   PB    TF2   VDD   sky130_fd_pr__pfet_01v8  w=1    l=4    nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMF4  TAIL  PB    TF3   VDD   sky130_fd_pr__pfet_01v8  w=1    l=4    nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* boost while settling: three PB units, ITAIL x 10, switched onto TAIL by STB
+XMFX1 BST   PB    VDD   VDD   sky130_fd_pr__pfet_01v8  w=1    l=4    nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMFX2 BST   PB    VDD   VDD   sky130_fd_pr__pfet_01v8  w=1    l=4    nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMFX3 BST   PB    VDD   VDD   sky130_fd_pr__pfet_01v8  w=1    l=4    nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMFXS TAIL  STB   BST   VDD   sky130_fd_pr__pfet_01v8  w=0.42 l=0.5  nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * pair, wells on the tail; 4 um2 each for sigma(VT) 3 mV
 XMFA  FD    REP   TAIL  TAIL  sky130_fd_pr__pfet_01v8  w=2    l=2    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMFB  IN    IN    TAIL  TAIL  sky130_fd_pr__pfet_01v8  w=2    l=2    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -220,8 +246,9 @@ XMBL1 BL1   FD    VSS   VSS   sky130_fd_pr__nfet_01v8  w=2    l=8    nf=1 ad=0.5
 XMBL2 BL2   FD    BL1   VSS   sky130_fd_pr__nfet_01v8  w=2    l=8    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMBL3 BL3   FD    BL2   VSS   sky130_fd_pr__nfet_01v8  w=2    l=8    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMBL4 CB    FD    BL3   VSS   sky130_fd_pr__nfet_01v8  w=2    l=8    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* emptied in power-down
+* emptied in power-down and while settling
 XMCR  CB    ENB   VSS   VSS   sky130_fd_pr__nfet_01v8  w=0.42 l=0.5  nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMCS  CB    START VSS   VSS   sky130_fd_pr__nfet_01v8  w=0.42 l=0.5  nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * Schmitt on CB, RDB low once CB is full; L = 1 um limits its current while CB
 * passes mid-rail during the count
 XMSP1 SP    CB    VDD   VDD   sky130_fd_pr__pfet_01v8  w=0.42 l=1    nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -232,18 +259,50 @@ XMSPF VSS   RDB   SP    VDD   sky130_fd_pr__pfet_01v8  w=0.42 l=1    nf=1 ad=0.1
 XMSNF VDD   RDB   SN    VSS   sky130_fd_pr__nfet_01v8  w=0.42 l=1    nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * sampled while OUT4 is high
-XMYP  RDY   RDB   VDD   VDD   sky130_fd_pr__pfet_01v8  w=0.42 l=0.5  nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMYN  RDY   RDB   VSS   VSS   sky130_fd_pr__nfet_01v8  w=0.42 l=0.5  nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMSTN CR    OUT4D RDY   VSS   sky130_fd_pr__nfet_01v8  w=0.42 l=0.5  nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMSTP CR    CK    RDY   VDD   sky130_fd_pr__pfet_01v8  w=0.42 l=0.5  nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMYP  RDYC  RDB   VDD   VDD   sky130_fd_pr__pfet_01v8  w=0.42 l=0.5  nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMYN  RDYC  RDB   VSS   VSS   sky130_fd_pr__nfet_01v8  w=0.42 l=0.5  nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMSTN CR    OUT4D RDYC  VSS   sky130_fd_pr__nfet_01v8  w=0.42 l=0.5  nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMSTP CR    CK    RDYC  VDD   sky130_fd_pr__pfet_01v8  w=0.42 l=0.5  nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * 20 fF: the bleed moves it about 50 mV in a half period
 XCR   CR    VSS   sky130_fd_pr__cap_mim_m3_1 w=3  l=3
-* bleed, about 70 pA from the follower's diode, so that with OUT4 at rest
-* leakage cannot lift CR to ready
-XMCB  CR    FD    VSS   VSS   sky130_fd_pr__nfet_01v8  w=0.42 l=16   nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* bleed, about 140 pA from the follower's diode, so that with OUT4 at rest
+* leakage cannot lift CR to ready, and a clock stopped in a high phase lets
+* CR fall past the Schmitt's threshold within a few hundred us
+XMCB  CR    FD    VSS   VSS   sky130_fd_pr__nfet_01v8  w=0.42 l=8    nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* emptied while settling
+XMCC  CR    START VSS   VSS   sky130_fd_pr__nfet_01v8  w=0.42 l=0.5  nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* Hold: a starved Schmitt on CR, then two inverters to NR. CR falls on its
+* bleed at a few mV/us when the clock stops in a high phase; an inverter
+* there made a 0.24 us CLK edge and 1.5 uA for 30 us. Here a starved
+* inverter (four PB units up, a quarter ISQ unit down) turns near 0.8 V on a
+* falling CR, drawing no more than its starving current while CR passes.
+* As NRS rises, NRB falls and XMJP feeds PH from VDD, so XMHP, still on,
+* lifts NRS at once: the edge regenerates whatever CR does, and the two
+* inverters square it for the NOR. A rising CR turns XMHP off, keeper and
+* all, and the quarter unit pulls NRS down; CR is driven by the sampling
+* gate then, in ns.
+XMHPS PH    PB    VDD   VDD   sky130_fd_pr__pfet_01v8  w=4    l=4    nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMHP  NRS   CR    PH    VDD   sky130_fd_pr__pfet_01v8  w=0.42 l=0.5  nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMHN  NRS   CR    NS    VSS   sky130_fd_pr__nfet_01v8  w=0.42 l=0.5  nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMHN4 NS    ISQ   NS3   VSS   sky130_fd_pr__nfet_01v8  w=1    l=4    nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMHN3 NS3   ISQ   NS2   VSS   sky130_fd_pr__nfet_01v8  w=1    l=4    nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMHN2 NS2   ISQ   NS1   VSS   sky130_fd_pr__nfet_01v8  w=1    l=4    nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMHN1 NS1   ISQ   VSS   VSS   sky130_fd_pr__nfet_01v8  w=1    l=4    nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* feedback into the starved node, in series with XMHP
+XMJP  PH    NRB   VDD   VDD   sky130_fd_pr__pfet_01v8  w=0.42 l=0.5  nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* NRS high in power-down and while settling, when the bias may be away
+XMHOFF NRS  EN    VDD   VDD   sky130_fd_pr__pfet_01v8  w=0.42 l=0.5  nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMHST NRS   STB   VDD   VDD   sky130_fd_pr__pfet_01v8  w=0.42 l=0.5  nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* two inverters; L = 0.5 um bounds the first one's current on the slow edge
+XMGP  NRB   NRS   VDD   VDD   sky130_fd_pr__pfet_01v8  w=0.42 l=0.5  nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMGN  NRB   NRS   VSS   VSS   sky130_fd_pr__nfet_01v8  w=0.42 l=0.5  nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * CLK held low while NR is high
-XMNP  NR    CR    VDD   VDD   sky130_fd_pr__pfet_01v8  w=0.42 l=0.5  nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMNN  NR    CR    VSS   VSS   sky130_fd_pr__nfet_01v8  w=0.42 l=0.5  nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMNP  NR    NRB   VDD   VDD   sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMNN  NR    NRB   VSS   VSS   sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* RDY, NR's complement: high while CLK is released
+XMYRP RDY   NR    VDD   VDD   sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMYRN RDY   NR    VSS   VSS   sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * ------------------------------------------------------------------------------
 * output NOR, CLK low in power-down and until ready
@@ -284,8 +343,15 @@ CWOUT4D OUT4D VSS   2f
 CWCS    CS    VSS   0.5f
 CWCB    CB    VSS   1.5f
 CWRDB   RDB   VSS   1f
-CWRDY   RDY   VSS   1f
+CWRDYC  RDYC  VSS   1f
 CWCR    CR    VSS   1f
 CWNR    NR    VSS   1.5f
+CWNRS   NRS   VSS   1f
+CWPH    PH    VSS   0.5f
+CWNRB   NRB   VSS   1f
+CWRDY   RDY   VSS   1f
+CWSTB   STB   VSS   1f
+CWDIP   DIP   VSS   1f
+CWBST   BST   VSS   0.5f
 CWCLK   CLK   VSS   1f
 .ends epiq_squarer

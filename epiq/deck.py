@@ -66,6 +66,6 @@ def oscillator(env, vpreset):
     """The whole IP on the bench crystal, preset through Cm (preset_volts), at the command's corner."""
     return f"""{includes(env['SIGNOFF_HEADER'], env['SIGNOFF_NETLIST'])}
 {pins(float(env['SIGNOFF_VDD']))}
-XDUT     vdd 0 en gm1 gm0 xin xout clk epiq
+XDUT     vdd 0 en gm1 gm0 xin xout clk rdy epiq
 XBOARD   xin xout vpad 0 xtal_board
 XXTAL    xin xout xtal_motional vpreset={vpreset:.6g}"""

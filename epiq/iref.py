@@ -37,7 +37,7 @@ XREF     vdd 0 eni iref_ref pg pg epiq_ref
 VAMP     iref_ref iref 0
 XBIAS    vdd 0 en clk gm1 gm0 iref xout isq irf eni epiq_bias
 XCORE    vdd 0 xin xout irf epiq_pierce
-XSQ      vdd 0 eni xin isq clk epiq_squarer
+XSQ      vdd 0 eni xin isq clk rdy epiq_squarer
 XBOARD   xin xout vpad 0 xtal_board
 .save i(vamp)"""
 

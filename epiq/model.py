@@ -333,7 +333,7 @@ def on_board(env, gm1, gm0):
     """The IP on the crystal board with its motional branch removed, and the start of .control."""
     return f"""{deck.includes(env['SIGNOFF_HEADER'], env['SIGNOFF_NETLIST'])}
 {deck.pins(float(env["SIGNOFF_VDD"]), gm1=gm1, gm0=gm0)}
-XDUT     vdd 0 en gm1 gm0 xin xout clk epiq
+XDUT     vdd 0 en gm1 gm0 xin xout clk rdy epiq
 XBOARD   xin xout vpad 0 xtal_board
 * 1 A into XIN out of XOUT, in place of the motional branch
 IAC      xout xin dc 0 ac 1
@@ -371,11 +371,11 @@ def held_deck(env, gm1, gm0, v_xin, v_xout):
 {deck.includes(env['SIGNOFF_HEADER'], env['SIGNOFF_NETLIST'])}
 {deck.pins(vdd, gm1=gm1, gm0=gm0)}
 * IP, XIN driven; its clock drives the load on clk
-XIPP     vdd 0 en gm1 gm0 xpi xpo clk epiq
+XIPP     vdd 0 en gm1 gm0 xpi xpo clk rdy epiq
 VPI      xpi 0 dc {v_xin:.9g} ac 1
 VPO      xpo 0 dc {v_xout:.9g}
 * IP, XOUT driven
-XIPQ     vdd 0 en gm1 gm0 xqi xqo clkq epiq
+XIPQ     vdd 0 en gm1 gm0 xqi xqo clkq rdyq epiq
 VQI      xqi 0 dc {v_xin:.9g}
 VQO      xqo 0 dc {v_xout:.9g} ac 1
 XLDQ     clkq 0 0 vhost vhost clkbq sky130_fd_sc_hd__inv_2
@@ -420,7 +420,7 @@ RGM1     vdd    gm1 1k
 RGM0     0      gm0 1k
 XLOAD    clk 0 0 vhost vhost clk_y sky130_fd_sc_hd__inv_2
 CCLK     clk    0  20f
-XDUT     vdd 0 en gm1 gm0 xin xout clk epiq
+XDUT     vdd 0 en gm1 gm0 xin xout clk rdy epiq
 XBOARD   xin xout vpad 0 xtal_board
 XXTAL    xin xout xtal_motional vpreset=0
 .save v(xin)

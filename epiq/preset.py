@@ -30,7 +30,7 @@ def write_deck(env, current, frequency):
     return f"""* preset at {env['SIGNOFF_CORNER']}, {current:.4g} A
 {deck.includes(env['SIGNOFF_HEADER'], env['SIGNOFF_NETLIST'])}
 {deck.pins(vdd)}
-XDUT     vdd 0 en gm1 gm0 xin xout clk epiq
+XDUT     vdd 0 en gm1 gm0 xin xout clk rdy epiq
 XBOARD   xin xout vpad 0 xtal_board
 IM       xout xin sin(0 {current:.6g} {frequency:g})
 .save v(xin) v(xout)

@@ -36,6 +36,7 @@ The top subcircuit `epiq` (cells/epiq.spice) has the following pins.
 | XIN | analog | crystal input node, Pierce gate and squarer input |
 | XOUT | analog | crystal output node, Pierce drain |
 | CLK | output | rail-to-rail 32.768 kHz clock for one standard-cell input plus 20 fF |
+| RDY | output | 1 while CLK is released; 0 in power-down, until the first whole phase after EN or after a supply dip that stops the bias, and a few hundred us after the clock stops |
 
 The four blocks are one subcircuit a file in cells/: epiq_ref (the reference),
 epiq_bias (the mirror), epiq_pierce (the Pierce stage and its pseudo-resistor) and

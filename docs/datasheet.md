@@ -60,6 +60,7 @@ on the same netlists.
 | XIN | analog | crystal input: Pierce gate and squarer input |
 | XOUT | analog | crystal output: Pierce drain |
 | CLK | output | rail-to-rail 32768 Hz clock (pulled by the load), for one standard-cell input plus 20 fF |
+| RDY | output | 1 while CLK is released; 0 in power-down, until the first whole phase after EN or after a supply dip that stops the bias, and a few hundred us after the clock stops |
 
 ## 4. Electrical characteristics
 

@@ -104,6 +104,25 @@ and the Pierce stage extracted.
 | IN's mean sat 3.5 mV above REP (tt) | first, the follower's mirror ratio drifted as IN swung 0.1 to 0.8 V (L = 4 um); then PB is kicked by -17 and +8 mV at each CLK edge by the starving devices, which moves the tail current near the crossings | mirror L = 8 um; the second cause is not mended and is worth about 0.4 % of duty (+2.9 to +4.9 mV over the corners and crossings, sqduty) |
 | entoggle stopped on a time step too small at XOUT at EN edges (sf_cold, ff_hot, ff_hot_rc_high, fs_cold) | only with the drawn reference and Pierce stage extracted; the all-schematic run passes | entoggle only: 10 ns EN edges, Gear integration and rshunt = 1e13 |
 
+### The clock after supply dips, long power-downs and a stopped crystal (R22, R23)
+
+A later review drove the whole IP as a user would. Its failures, their causes and the
+repairs:
+
+| case | cause | fix |
+|---|---|---|
+| after whole-IP dips to 0.6, 0.5 and 0 V at ss_cold and ss_hot, a 24 ns glitch to 1.0 V with the supply steady, phases of 0.25 to 2.5 us on the return, and high phases that grew from 1.25 us to half a period over 300 us (R22) | CB and CR kept the ready state through the dip, while the dip moved XIN's and REP's levels and the bias; CLK was released while the follower, at 1.4 nA, was still re-centring IN | a dip detector: XCX (32 fF) from VDD to DIP, held at VSS by one ISQ unit while the bias runs. A dip that stops the bias leaves ISQ near zero on the return, whose edge lifts DIP (0.47 V at 1.12 V and 0.9 V at 1.62 V, ss_cold, 0.6 V dip), and DIP empties TIMER. While TIMER is low, START clears CB and CR, holds NRS high, joins PBQUIET to PB and switches three PB units onto the follower's tail (ten times its current), so IN re-centres in some tens of us; TIMER then takes about 50 us at ss_cold to pass its inverter, and the ready count runs as after EN |
+| the first high phase after an EN rise from a long power-down was 9.57 us (31 %) at tt with the crystal ringing, 11.35 us at ss_hot with EN at 1 kHz (R22) | the same: the ready count, 5 to 10 cycles, ended before IN was back on REP | the settling timer above, which EN low empties as before |
+| CLK fell 486 to 693 us after EN when the crystal stopped in a high phase, in 233 to 249 ns, with 1.5 uA through the NR inverter for 30 us (R23) | the CR bleed (70 pA) took CR slowly through the threshold of a plain inverter | CR drives a starved inverter (four PB units up, a quarter ISQ unit down) with a PB keeper switched by its own inverted output, then two inverters to NR, so NR switches in ns whatever CR does, and RDY is NR's complement; the bleed is doubled (L = 8 um) |
+| the hold's first cut never let CLK fall: NRS sat at 71 mV with CR at 0 V (clkstop, ss_cold, clamp) | its NMOS keeper, a quarter ISQ unit, sank more than the two PB units of the pull-up at ss_cold, where a PB unit carries 1.5 nA, not 4 (device currents from the same run) | no NMOS keeper: a rising CR is driven by the sampling gate in ns. The pull-up is four PB units and the pull-down a quarter ISQ unit, so the inverter turns at CR = 0.8 V, not 0.5 V |
+| clkstop's first deck stalled in its operating point, then ran 10 minutes a case | its stop latch, a current source into a capacitor, had no DC path; then it switched off at 1 V and chattered there | 1 TOhm to ground, and a source that tapers off smoothly towards 1 V: about a minute a case |
+
+Two benches keep these cases (section 4 of the review names their runs): clkdip runs
+whole-IP dips to 1.2, 1.0, 0.8, 0.6, 0.5 and 0 V and an EN rise after 2 ms off, and
+counts CLK's short phases and glitches from the supply's return to 1.62 V or from EN's
+rise; clkstop stops the crystal in a high phase (XIN clamped, motional branch shorted
+or open), takes EN low, and prints CLK's last fall time and the time to power-down.
+
 ## 4. Benches
 
 | case | cause | fix |
