@@ -13,7 +13,8 @@
 * and EN falls about 10 us later. CLK may stay high until the ready state
 * times out, but must then fall with its normal edge, and the IP must power
 * down within 1 ms of EN's fall. The post script reads CLK's last fall and
-* the supply current.
+* the supply current. The run ends 1.9 ms in, about 1.2 ms after EN falls:
+* an IP still drawing current then fails.
 .param kind=1 tarm=0.7m
 
 * supply of the IP and its pads, and the host's
@@ -41,23 +42,25 @@ XBOARD   xin    xout   vdd   0     xtal_board
 XXTAL    xm     xout   xtal_motional  vpreset={0.25*18.7p/3f}
 SOPEN    xin    xm     open   0     stop_switch
 BOPEN    open   0      v = {kind == 3} ? 1 - v(lat) : 1
-* clamp, case 1
-SCLAMP   xin    xcl    clamp  0     stop_switch
-RCLAMP   xcl    0      1k
-BCLAMP   clamp  0      v = {kind == 1} ? v(lat) : 0
-* short, case 2
-SSHORT   xin    xsh    short  0     stop_switch
-RSHORT   xsh    xout   1k
-BSHORT   short  0      v = {kind == 2} ? v(lat) : 0
-.model stop_switch sw vt=0.5 vh=0.1 ron=1 roff=1e13
+* clamp, case 1, and short, case 2: conductances of 1 mS that rise with the
+* latch in 1 us (switches in their place stopped the clamp case on a time
+* step too small at tt and ff_hot); a case's gate is a source of its own, as
+* ngspice dropped a B current whose expression began with {kind == 1}
+BCLAMPG  clamp  0      v = {kind == 1} ? v(lat) : 0
+BCLAMP   xin    0      i = v(clamp)*v(xin)/1k
+BSHORTG  short  0      v = {kind == 2} ? v(lat) : 0
+BSHORT   xin    xout   i = v(short)*(v(xin) - v(xout))/1k
+.model stop_switch sw vt=0.5 vh=0.1 ron=1 roff=1e12
 
 XLOAD    clk    0      0     vhost vhost clkb  sky130_fd_sc_hd__inv_2
 CLOAD    clk    0      20f
 
 * CLK's last fall comes from a slow creep of CR, so the simulator meets it
 * with a long step: at a 1 us maximum step and the default trtol the fall was
-* taken in one 72 ns step and read as 58 ns; trtol = 1 and 0.2 us resolve it.
-.option klu method=gear trtol=1
+* taken in one 72 ns step and read as 58 ns; trtol = 3 and 0.2 us resolve it
+* (1.96 ns at ff_hot; trtol = 1 and 2 stopped the clamp case at ff_hot on a
+* time step too small near the power-down).
+.option klu method=gear trtol=3
 
 .control
 set num_threads=1
@@ -68,7 +71,7 @@ foreach way 1 2 3
   reset
   save en clk rdy lat i(vdd)
   op
-  tran 0.2u 2.4m 0 0.2u
+  tran 0.2u 1.9m 0 0.2u
   wrdata clkstop_{$way}.txt v(en) v(clk) v(rdy) v(lat) i(vdd)
   destroy all
 end

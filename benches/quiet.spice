@@ -40,10 +40,18 @@ let vh    = v(vdd)[0]/2
 let last  = length(time)-1
 let prev  = last-1
 let level = v(clk) gt vh
-* edges after the first 10 us
-let steps = abs(level[1,$&last] - level[0,$&prev]) * (time[1,$&last] gt 10u)
-let clk_edges = mean(steps)*length(steps)
-echo "clk_edges = $&clk_edges"
+* rises after the first 10 us: a turn of the first stage that reaches CLK
+* gives at least one. A fall alone is the ready state's time-out, which
+* holds CLK low once no cycle refreshes CR (a high phase with no input ends
+* on CR's bleed within 100 to 300 us); RDY then reads 0 at the end
+let ups = (level[1,$&last] gt level[0,$&prev]) * (time[1,$&last] gt 10u)
+let downs = (level[1,$&last] lt level[0,$&prev]) * (time[1,$&last] gt 10u)
+let clk_rises = mean(ups)*length(ups)
+let clk_falls = mean(downs)*length(downs)
+echo "clk_rises = $&clk_rises"
+echo "clk_falls = $&clk_falls"
+let rdy_level = v(rdy)[$&last] gt vh
+echo "rdy_level = $&rdy_level"
 let clk_level = level[$&last]
 echo "clk_level = $&clk_level"
 .endc

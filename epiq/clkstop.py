@@ -13,9 +13,12 @@ from .waves import read_wrdata
 # the deck's cases, in the order of its param kind
 CASES = ("clamp", "short", "open")
 COLUMNS = ["en", "clk", "rdy", "lat", "idd"]
-# powered down: the supply current's means over WINDOW stay below this
-POWERED_DOWN = 20e-9
+# powered down: the supply current's means over WINDOW stay below this share of
+# its mean over RUNNING before the stop (20 nA flat would refuse ff_hot, whose
+# power-down leakage is 18 to 23 nA)
+POWERED_DOWN = 0.05
 WINDOW = 5e-6
+RUNNING = 100e-6
 
 
 def window_means(t, current, start, stop):
@@ -54,10 +57,12 @@ def case_figures(data, vdd):
     if not falls.size:
         raise MeasureError("CLK never falls after the crystal stops")
     last = float(falls[-1])
+    level = POWERED_DOWN * float(np.mean(window_means(t, idd, stop - RUNNING, stop)[1]))
     ends, means = window_means(t, idd, en_fall, t[-1])
-    running = ends[means > POWERED_DOWN]
-    if means.size < 2 or means[-1] > POWERED_DOWN:
-        raise MeasureError(f"the supply current is {1e9 * means[-1]:.1f} nA at the end: the IP does not power down")
+    running = ends[means > level]
+    if means.size < 2 or means[-1] > level:
+        raise MeasureError(f"the supply current is {1e9 * means[-1]:.1f} nA at the end, over "
+                           f"{1e9 * level:.1f} nA: the IP does not power down")
     down = float(running[-1]) if running.size else en_fall
     return {"clk_high_at_en": int(np.interp(en_fall, t, data["clk"]) > 0.5 * vdd),
             "clk_fall_after_en_us": 1e6 * (last - en_fall), "fall_ns": 1e9 * fall_time(t, data["clk"], vdd, last),

@@ -140,7 +140,7 @@ scipy, pytest, matplotlib) into .venv. The further targets are listed below.
 | `make mc` | 30 fixed-seed mismatch samples at tt of iref, refstart, refloop, refdip, rneg and osc |
 | `make crossings NAME=BENCH` | one bench at the nine crossings of runs/crossings.toml, outside CI |
 | `make results` | the results table above, from the last `make signoff` and a schematic run |
-| `make bench NAME=BENCH` | any bench at the four corners; refdip, entoggle, wake, quiet and sqduty are benches that no locked row reads |
+| `make bench NAME=BENCH` | any bench at the four corners; refdip, entoggle, clkdip, clkstop, wake, quiet and sqduty are benches that no locked row reads |
 | `make preset` | the steady XIN amplitudes that the osc bench starts below, from free-running transients (benches/osc_preset.csv) |
 | `make dead-pierce` | the osc bench on a copy whose Pierce stage has no gain; it must give no clock figure |
 | `make model` | the model bench at each corner: block simulations, then the model's start-up time, \|Rneg\| against the transistors', steady amplitude, growth rate, pulling and jitter |

@@ -115,6 +115,7 @@ repairs:
 | the first high phase after an EN rise from a long power-down was 9.57 us (31 %) at tt with the crystal ringing, 11.35 us at ss_hot with EN at 1 kHz (R22) | the same: the ready count, 5 to 10 cycles, ended before IN was back on REP | the settling timer above, which EN low empties as before |
 | CLK fell 486 to 693 us after EN when the crystal stopped in a high phase, in 233 to 249 ns, with 1.5 uA through the NR inverter for 30 us (R23) | the CR bleed (70 pA) took CR slowly through the threshold of a plain inverter | CR drives a starved inverter (four PB units up, a quarter ISQ unit down) with a PB keeper switched by its own inverted output, then two inverters to NR, so NR switches in ns whatever CR does, and RDY is NR's complement; the bleed is doubled (L = 8 um) |
 | the hold's first cut never let CLK fall: NRS sat at 71 mV with CR at 0 V (clkstop, ss_cold, clamp) | its NMOS keeper, a quarter ISQ unit, sank more than the two PB units of the pull-up at ss_cold, where a PB unit carries 1.5 nA, not 4 (device currents from the same run) | no NMOS keeper: a rising CR is driven by the sampling gate in ns. The pull-up is four PB units and the pull-down a quarter ISQ unit, so the inverter turns at CR = 0.8 V, not 0.5 V |
+| quiet read one CLK edge at tt, where it read none before | its .ic starts the ready state full with CLK high and no input to turn the first stage, so CR bled down, now twice as fast, and the hold ended the high phase within its 200 us: the time-out R23 asks for, not chatter | quiet counts CLK rises, which every turn of the first stage that reaches CLK gives, and prints falls and RDY beside them: 0 rises, 1 fall, RDY 0 at tt |
 | clkstop's first deck stalled in its operating point, then ran 10 minutes a case | its stop latch, a current source into a capacitor, had no DC path; then it switched off at 1 V and chattered there | 1 TOhm to ground, and a source that tapers off smoothly towards 1 V: about a minute a case |
 
 Two benches keep these cases (section 4 of the review names their runs): clkdip runs
@@ -122,6 +123,32 @@ whole-IP dips to 1.2, 1.0, 0.8, 0.6, 0.5 and 0 V and an EN rise after 2 ms off, 
 counts CLK's short phases and glitches from the supply's return to 1.62 V or from EN's
 rise; clkstop stops the crystal in a high phase (XIN clamped, motional branch shorted
 or open), takes EN low, and prints CLK's last fall time and the time to power-down.
+The figures of the repaired squarer, core extracted (runs fin_clkdip_CORNER and
+fin5_clkstop_CORNER of 2026-12-26), are in the following table.
+
+| figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| short phases, glitches, RDY faults (clkdip, all seven cases) | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
+| shortest phase from the return or EN's rise | 45.4 % | 42.5 % | 43.7 % | 43.2 % |
+| first good edge after the 0.6 / 0.5 / 0 V dips | 280 / 249 / 218 us | 279 / 249 / 310 us | 216 / 217 / 278 us | 219 / 219 / 218 us |
+| first good edge after the 0.8 V dip (3 to 6 us: the bias rode through) | 250 us | 248 us | 3.5 us | 5.2 us |
+| first good edge after EN, 2 ms off | 256 us | 286 us | 317 us | 286 us |
+| clamp case: CLK's last fall (10 to 90 %), and power-down after EN's fall | 1.43 ns, 345 us | 3.35 ns, 580 us | 9.49 ns, 375 us | 1.96 ns, 185 us |
+| short and open cases: last fall, power-down | 2.32 ns, 10 us | 3.67 ns, 15 us | 2.66 ns, 10 us | 1.92 ns, 10 us |
+
+The clamp case's fall at ss_hot read 2.38 ns with trtol = 1 (run fin3_clkstop_ss_hot)
+and 9.49 ns with the bench's trtol = 3: the figure is bounded by the simulator's step on
+that edge, not by the circuit. Power-down leaves 18 to 22 nA of leakage at ff_hot and
+under 1 nA elsewhere.
+
+Open: the settling timer ends 60 to 80 us after EN, before the reference has settled,
+so REP still rises afterwards and IN, back on its 1.4 nA follower, lags it. After the
+300 us power-down of entoggle at tt IN sat 119 mV under REP as the boost ended and 55 mV
+under it at the release, and the shortest phase fell from 46.4 to 41.7 % (entoggle,
+tt, within the 40 % bound). Holding the boost through the ready count (switch gate on
+NRB, a trial copy) brought IN within 0.2 mV of REP by the release, but the count then
+never ended: CB's bleed is mirrored from FD, so the boosted follower bled ten times
+more than CS delivers. The repair is a bleed that does not follow the follower's tail.
 
 ## 4. Benches
 

@@ -108,3 +108,15 @@ No block stopped working and no row or target was missed at a crossing, except w
 the squarer's rows say so. The crossings ran before the squarer's jitter change and
 the internal enable ENI of R8, and were not rerun on the final design: the squarer's
 and entoggle's figures above are of the earlier squarer.
+
+## 4. Findings on the clock's recovery
+
+A third review drove the whole IP as a user would: supply dips, long power-downs and a
+crystal that stops. Figures come from `signoff sim signoff/epiq.toml BENCH --corner
+CORNER --out DIR`, core extracted, on 2026-12-26 (runs fin_clkdip_CORNER and
+fin5_clkstop_CORNER).
+
+| finding | severity | fix | test or run | result |
+|---|---|---|---|---|
+| R22: after whole-IP dips of 100 us to 0.6, 0.5 and 0 V at ss_cold and ss_hot, CLK gave a 24 ns glitch and phases of 0.25 to 2.5 us, and its high phases grew over 300 us; the first phase after an EN rise from a long power-down was 31 % of a period. CB and CR kept the ready state, so CLK was released while the input bias re-centred | serious | a dip detector (32 fF from VDD onto a node held by an ISQ unit) empties the squarer's settling timer when a dip stops the bias, as EN low does; while the timer runs, the ready count and CR are held empty, the follower runs on ten times its tail and CLK is held low; RDY, a new output, is the hold's complement | clkdip bench: dips to 1.2, 1.0, 0.8, 0.6, 0.5 and 0 V with 10 us edges, and an EN rise after 2 ms off, at the four corners; every phase from the supply's return to 1.62 V or from EN's rise, glitches past 10 % of VDD, RDY at each CLK rise | no short phase, glitch or RDY fault at any corner; shortest phase 45.4 (tt), 42.5 (ss_cold), 43.7 (ss_hot) and 43.2 % (ff_hot); first good edge 3 to 6 us after shallow dips that the bias rides through, 216 to 310 us after the deep ones, 256 to 317 us after EN; osc idd 582.6 nA and duty 48.55 % at tt, 503.7 nA and 47.25 % at ss_cold; entoggle at tt clean, but its shortest phase fell from 46.4 to 41.7 % (design notes, section 3) |
+| R23: a crystal stopped in a high phase, with EN then low, left CLK high for 486 to 693 us on CR's 70 pA bleed, then falling in 233 to 249 ns with 1.5 uA through the NR inverter for 30 us | serious | CR drives a starved Schmitt (four PB units up, a quarter ISQ unit down, feedback from NRB into the starved node) and two inverters to NR; CR's bleed doubled | clkstop bench: XIN clamped to VSS through 1 kOhm, motional branch shorted or open, in a high phase, then EN low, at the four corners; CLK's last fall (10 to 90 %) and the time until the supply's 5 us means stay under 20 nA | CLK falls with its normal edge in every case: 1.43 (tt), 3.35 (ss_cold), 9.49 (ss_hot, 2.38 ns at trtol = 1) and 1.96 ns (ff_hot) in the clamp case, 1.3 to 3.7 ns in the others; the IP powers down 345, 580, 375 and 185 us after EN falls (clamp), 5 to 15 us (short, open); no CLK rise after the stop, RDY low at the end |
