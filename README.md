@@ -43,7 +43,7 @@ The top subcircuit `epiq` (cells/epiq.spice) has the following pins.
 | XIN | analog | crystal input node, Pierce gate, squarer and detector input |
 | XOUT | analog | crystal output node, Pierce drain |
 | CLK | output | rail-to-rail 32.768 kHz clock for one standard-cell input plus 20 fF |
-| RDY | output | 1 while CLK is released (the squarer's ready state); 0 in power-down, before the first whole phase and after the clock stops |
+| RDY | output | 1 while CLK is released; 0 in power-down, until the first whole phase after EN or after a supply dip that stops the bias, and a few hundred us after the clock stops |
 
 The five analog blocks are one subcircuit a file in cells/: epiq_ref (the
 reference), epiq_bias (the mirror and the DAC), epiq_pierce (the Pierce stage and its
@@ -151,7 +151,7 @@ scipy, pytest, matplotlib) into .venv. The further targets are listed below.
 | `make mc` | 30 fixed-seed mismatch samples at tt of iref, refstart, refloop, refdip, rneg and osc |
 | `make crossings NAME=BENCH` | one bench at the nine crossings of runs/crossings.toml, outside CI |
 | `make results` | the results table above, from the last `make signoff` and a schematic run |
-| `make bench NAME=BENCH` | any bench at the four corners; refdip, entoggle, wake, quiet and sqduty are benches that no locked row reads |
+| `make bench NAME=BENCH` | any bench at the four corners; refdip, entoggle, clkdip, clkstop, wake, quiet and sqduty are benches that no locked row reads |
 | `make preset` | the steady XIN amplitudes that the osc bench starts below, from free-running transients (benches/osc_preset.csv) |
 | `make dead-pierce` | the osc bench on a copy whose Pierce stage has no gain; it must give no clock figure |
 | `make model` | the model bench at each corner: block simulations, then the model's start-up time, \|Rneg\| against the transistors', steady amplitude, growth rate, pulling and jitter |
