@@ -139,7 +139,7 @@ Two commands set up a fresh machine; the second is what CI runs.
 | command | what it does |
 |---|---|
 | `make rneg` | prints \|Rneg\| at 32.768 kHz at each corner, with the view (extracted or schematic) of each block in its netlist |
-| `make test` | runs the pytest cases, builds the layouts, runs `signoff run` on every configuration in signoff/, then prints signoff/pending |
+| `make test` | runs the pytest cases, builds the layouts and the controller's gate-level netlist, runs `signoff run` on every configuration in signoff/, then prints signoff/pending |
 
 Each target installs the Python packages that it needs (requirements.txt: numpy,
 scipy, pytest, matplotlib) into .venv. The further targets are listed below.
@@ -147,6 +147,8 @@ scipy, pytest, matplotlib) into .venv. The further targets are listed below.
 | target | what it does |
 |---|---|
 | `make sim CORNER=ss TEMP=70` | the osc bench at a process corner and temperature |
+| `make ctrl` | the controller's gate-level netlist: yosys maps rtl/ to the kit's sky130_fd_sc_hd cells (rtl/synth.tcl), and epiq/gates.py writes it as a SPICE subcircuit of the kit's cells, build/ctrl/epiq_ctrl.spice |
+| `make logic` | the controller's self-checking bench in Icarus (tb/), around a plant of the model's envelope; prints failures and unknown_outputs |
 | `make layout` | builds build/layout/epiq_ref.gds and epiq_pierce.gds from their scripts, and their plots in docs/plots/ |
 | `make mc` | 30 fixed-seed mismatch samples at tt of iref, refstart, refloop, refdip, rneg and osc |
 | `make crossings NAME=BENCH` | one bench at the nine crossings of runs/crossings.toml, outside CI |
@@ -158,7 +160,8 @@ scipy, pytest, matplotlib) into .venv. The further targets are listed below.
 | `make datasheet` | docs/datasheet.md and its plots in docs/plots/ from the last `make signoff` (run first if there is none), with the growth and curves benches |
 
 The project needs the sign-off command `signoff`, which is installed on the machine,
-together with ngspice 45, Magic and KLayout, and the SKY130 kit under `$PDK_ROOT`. Its
+together with ngspice 45, Magic, KLayout, yosys (with read_slang), Icarus Verilog and
+the SKY130 kit under `$PDK_ROOT`. Its
 last line is the verdict, and only SIGNOFF PASS is signed off. The whole
 configuration's last run ended SIGNOFF PASS (2026-12-25); the two drawn blocks'
 own configurations (signoff/epiq_ref.toml, signoff/epiq_pierce.toml) check DRC, LVS

@@ -114,9 +114,31 @@ and entoggle's figures above are of the earlier squarer.
 A third review drove the whole IP as a user would: supply dips, long power-downs and a
 crystal that stops. Figures come from `signoff sim signoff/epiq.toml BENCH --corner
 CORNER --out DIR`, core extracted, on 2026-12-26 (runs fin_clkdip_CORNER and
-fin5_clkstop_CORNER).
+fin5_clkstop_CORNER). Those runs held the top level before the DAC, the detector and
+the controller entered it, with the final squarer; on the final top level, clkstop
+was rerun at ss_cold (below), and clkdip at ss_cold as the last section of the design
+notes records.
 
 | finding | severity | fix | test or run | result |
 |---|---|---|---|---|
 | R22: after whole-IP dips of 100 us to 0.6, 0.5 and 0 V at ss_cold and ss_hot, CLK gave a 24 ns glitch and phases of 0.25 to 2.5 us, and its high phases grew over 300 us; the first phase after an EN rise from a long power-down was 31 % of a period. CB and CR kept the ready state, so CLK was released while the input bias re-centred | serious | a dip detector (32 fF from VDD onto a node held by an ISQ unit) empties the squarer's settling timer when a dip stops the bias, as EN low does; while the timer runs, the ready count and CR are held empty, the follower runs on ten times its tail and CLK is held low; RDY, a new output, is the hold's complement | clkdip bench: dips to 1.2, 1.0, 0.8, 0.6, 0.5 and 0 V with 10 us edges, and an EN rise after 2 ms off, at the four corners; every phase from the supply's return to 1.62 V or from EN's rise, glitches past 10 % of VDD, RDY at each CLK rise | no short phase, glitch or RDY fault at any corner; shortest phase 45.4 (tt), 42.5 (ss_cold), 43.7 (ss_hot) and 43.2 % (ff_hot); first good edge 3 to 6 us after shallow dips that the bias rides through, 216 to 310 us after the deep ones, 256 to 317 us after EN; osc idd 582.6 nA and duty 48.55 % at tt, 503.7 nA and 47.25 % at ss_cold; entoggle at tt clean, but its shortest phase fell from 46.4 to 41.7 % (design notes, section 3) |
 | R23: a crystal stopped in a high phase, with EN then low, left CLK high for 486 to 693 us on CR's 70 pA bleed, then falling in 233 to 249 ns with 1.5 uA through the NR inverter for 30 us | serious | CR drives a starved Schmitt (four PB units up, a quarter ISQ unit down, feedback from NRB into the starved node) and two inverters to NR; CR's bleed doubled | clkstop bench: XIN clamped to VSS through 1 kOhm, motional branch shorted or open, in a high phase, then EN low, at the four corners; CLK's last fall (10 to 90 %) and the time until the supply's 5 us means stay under 20 nA | CLK falls with its normal edge in every case: 1.43 (tt), 3.35 (ss_cold), 9.49 (ss_hot, 2.38 ns at trtol = 1) and 1.96 ns (ff_hot) in the clamp case, 1.3 to 3.7 ns in the others; the IP powers down 345, 580, 375 and 185 us after EN falls (clamp), 5 to 15 us (short, open); no CLK rise after the stop, RDY low at the end |
+
+On the final top level (the DAC, the detector and the gate-level controller in it,
+AREG = 0), clkstop at ss_cold (`signoff sim signoff/epiq.toml clkstop --corner
+ss_cold`, 2026-12-26): CLK's last fall 3.51 ns in the clamp case and 3.82 ns with the
+motional branch shorted, power-down 580 and 15 us after EN, no CLK rise after the
+stop and RDY low at the end; the other corners were not rerun on it.
+
+## 5. Findings on the regulation plan
+
+The review of the amplitude-regulation plan (R16 to R19) found four faults before
+its circuits were drawn; R17 comes with the regulated state and stands in
+signoff/pending.
+
+| finding | severity | fix | test or run | result |
+|---|---|---|---|---|
+| R16: the loop could limit-cycle between two codes when A_hi / A_lo is near the levels' spacing | serious | A_lo about 110 mV and A_hi about 155 mV from unit counts of the detector (I0(x) = 3.5 and 8.5), their ratio at least 1.30 at every corner and in every mismatch sample; the loop checked for reversals after it holds | ampdet bench at the four corners (rows reg_threshold_ratio, reg_threshold_low, reg_threshold_high); ten mismatch samples at tt; logic bench, whose plant takes the detector's tt thresholds | A_lo 113.96 (tt), 102.89 (ss_cold), 129.25 (ss_hot), 127.67 mV (ff_hot), A_hi 160.87, 145.06, 182.49, 180.38 mV, ratio 1.410 to 1.413 (`signoff sim signoff/epiq.toml ampdet --corner CORNER`, 2026-12-26); ratio 1.345 to 1.505 in ten samples at tt; logic bench: k held at 9 (149.1 mV) 3.00 s after RDY, no reversal (`make -s logic`). The 30-sample run and the model's loop at each corner are not run yet |
+| R18: the controller's clocking ran in fixed mode and was four times its budget | serious | a clock gate enabled by AREG, RDY and EN clocks the loop, a second one enabled by DET clocks the synchronisers and the code, and the interval count is a ripple counter of which only the first stage runs at CLK | the gate-level netlist alone in ngspice at tt (ctrl_gates deck); the supply at tt with and without the controller | 1.62 nA in fixed mode, 4.73 nA regulating outside a window and 8.24 nA inside one (ctrl_gates deck, tt, 2026-12-26), against the 8 nA budget; osc idd 584.95 nA at tt with the controller in the top against 582.6 nA on the top without it (osc bench, 2026-12-26); with k forced by the bench and the controller left out, 580.1 nA at k = 16, 491.4 nA at k = 9 and 479.4 nA at k = 8 (regidd, tt), k = 9 under the regulation's 510 nA target |
+| R19: the gate-level controller multiplies the CPU time of every whole-IP bench | serious | the first window 16 cycles after the reset's release; about 1000 transistors; the osc bench 2.5 ms long; the model's decks and the forced-code benches without the controller | osc bench at tt before and after the controller entered the top (design notes, section 10); CI's time | osc at tt over 4 ms: 168.6 s before, 1189.4 s after, at the same 0.1 us maximum step and about 52 000 time points; CI's time is the last line of the closing CI run |
+
