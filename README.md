@@ -76,7 +76,9 @@ simulations that its bench runs at the same corner on the same netlists.
 ## 3. Results
 
 The following table gives every row of the locked sign-off limits with its worst
-figure over the corners it is judged at, and its margin to the limit. The first pair
+figure over the corners it is judged at, and its margin to the limit, for the design
+before the regulation entered it (the DAC, the detector and the controller); the
+figures of the present tree are in the closing CI run's values. The first pair
 of columns comes from `signoff run signoff/epiq.toml` on 2026-12-25 (verdict SIGNOFF
 PASS; epiq_ref and epiq_pierce extracted), the second from `signoff sim
 signoff/epiq.toml iref refstart refloop rneg osc model --schematic` on the same tree.
@@ -132,6 +134,39 @@ ss_hot and ff_hot) and prints the clock only after the XIN envelope has grown: b
 frequency, 32.77302 to 32.77323 kHz, is the crystal's series resonance pulled about
 160 ppm up by its load, fitted through every edge at a 0.05 us maximum step.
 
+### 3.1 Regulated mode (AREG = 1), first cut
+
+The regulation's figures are the project's own rows in signoff/epiq.toml (the
+specification sets none). They come from `signoff sim signoff/epiq.toml BENCH
+--corner CORNER` on 2026-12-26 (the drawn core extracted), from `make -s logic`
+(Icarus, the controller's RTL around a plant of the model's envelope with the
+detector's tt thresholds) and from the controller's gate-level netlist alone in
+ngspice (the ctrl_gates deck in benches/, tt).
+
+| figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| DAC step, least and greatest over k = 7 to 20 (dac) | 12.664 / 12.665 nA | 11.355 / 11.356 nA | 12.702 / 12.703 nA | 14.330 / 14.331 nA |
+| A_lo / A_hi (ampdet) | 113.96 / 160.87 mV | 102.89 / 145.06 mV | 129.25 / 182.49 mV | 127.67 / 180.38 mV |
+| A_hi / A_lo (ampdet; at least 1.30) | 1.412 | 1.410 | 1.412 | 1.413 |
+| detector: settling, XIN's capacitance step, charge per DET edge | 24.4 cycles, 1.05 fF, 0.41 fC | 33.5, 0.92, 0.63 | 22.4, 0.92, 0.44 | 17.0, 1.19, 0.43 |
+| supply with k forced to 16 / 9 / 8, controller left out (regidd) | 580.1 / 491.4 / 479.4 nA | | | |
+
+The logic bench gives failures = 0 and unknown_outputs = 0 over 3.5 million checks;
+from RDY the code steps down from S = 16 and holds k = 9 at 149.1 mV after 3.00 s,
+with no reversal in the next ten windows, and DET's duty is 0.391 %. The
+gate-level netlist alone (tt, ideal 2 ns clock edges) draws 1.62 nA in fixed mode,
+4.73 nA regulating and 8.24 nA inside a window, opens the first window on the 18th
+edge after RDY, holds it 64 cycles, steps k from 16 to 15, and after a GM change
+shows k = 20 at once and its first window 18 edges later. The regulation's supply
+target is 510 nA at tt: k = 9 gives 491.4 nA with the controller left out.
+
+Not met yet: in the whole IP the controller's reset synchroniser jumps to its reset
+state about once a cycle while its inputs hold still (design notes, section 10), so
+regstep does not yet show the first window and the step from S to S - 1 on
+transistors; its rows stand in signoff/pending. The regulated state (regss, the
+model's loop), the corners of regstep and the detector's 30-sample mismatch run are
+not built yet.
+
 ## 4. Commands
 
 Two commands set up a fresh machine; the second is what CI runs.
@@ -162,11 +197,13 @@ scipy, pytest, matplotlib) into .venv. The further targets are listed below.
 The project needs the sign-off command `signoff`, which is installed on the machine,
 together with ngspice 45, Magic, KLayout, yosys (with read_slang), Icarus Verilog and
 the SKY130 kit under `$PDK_ROOT`. Its
-last line is the verdict, and only SIGNOFF PASS is signed off. The whole
-configuration's last run ended SIGNOFF PASS (2026-12-25); the two drawn blocks'
-own configurations (signoff/epiq_ref.toml, signoff/epiq_pierce.toml) check DRC, LVS
-and one row on the block alone. Items that are not met or not built yet are listed
-in signoff/pending, which `make test` prints; it holds no item now.
+last line is the verdict, and only SIGNOFF PASS is signed off. The last run that
+ended SIGNOFF PASS (2026-12-25) was of the design before the regulation; the two drawn
+blocks' own configurations (signoff/epiq_ref.toml, signoff/epiq_pierce.toml) check DRC,
+LVS and one row on the block alone. Items that are not met or not built yet are listed
+in signoff/pending, which `make test` prints: the three flow rows of the lock, the
+three regstep rows, and the parts of the specification not built yet. While any of
+them is open, the verdict is SIGNOFF OPEN at best, which is not a sign-off.
 
 ## 5. Documents
 

@@ -116,8 +116,9 @@ crystal that stops. Figures come from `signoff sim signoff/epiq.toml BENCH --cor
 CORNER --out DIR`, core extracted, on 2026-12-26 (runs fin_clkdip_CORNER and
 fin5_clkstop_CORNER). Those runs held the top level before the DAC, the detector and
 the controller entered it, with the final squarer; on the final top level, clkstop
-was rerun at ss_cold (below), and clkdip at ss_cold as the last section of the design
-notes records.
+was rerun at ss_cold (below), while clkdip at ss_cold did not finish within the
+bench's 30 minutes (the controller's transistors make each time point about seven
+times dearer) and was not rerun.
 
 | finding | severity | fix | test or run | result |
 |---|---|---|---|---|
