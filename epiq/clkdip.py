@@ -1,7 +1,6 @@
 # ------------------------------------------------------------------------------
 # clkdip.py: CLK phases and glitches after supply dips and after a long power-down
 # ------------------------------------------------------------------------------
-import os
 import sys
 
 import numpy as np
@@ -96,9 +95,7 @@ def figures(cases, vdd, period):
 
 def measure():
     folder = report.folder()
-    vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
-    if not vdd > 0:
-        raise MeasureError("SIGNOFF_VDD is not set: the clock levels are unknown")
+    vdd = report.supply_volts()
     period = 1 / crystal.read().f
     cases = {case_name(depth): dip_case(read_wrdata(folder / f"clkdip_dip{depth}.txt", COLUMNS), vdd, period)
              for depth in DEPTHS}

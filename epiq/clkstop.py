@@ -1,7 +1,6 @@
 # ------------------------------------------------------------------------------
 # clkstop.py: CLK's last edge and the power-down after the crystal stops high
 # ------------------------------------------------------------------------------
-import os
 import sys
 
 import numpy as np
@@ -83,9 +82,7 @@ def figures(cases):
 
 def measure():
     folder = report.folder()
-    vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
-    if not vdd > 0:
-        raise MeasureError("SIGNOFF_VDD is not set: the clock levels are unknown")
+    vdd = report.supply_volts()
     return figures({name: case_figures(read_wrdata(folder / f"clkstop_{kind}.txt", COLUMNS), vdd)
                     for kind, name in enumerate(CASES, 1)})
 

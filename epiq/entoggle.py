@@ -1,7 +1,6 @@
 # ------------------------------------------------------------------------------
 # entoggle.py: clock edges and short phases across enable toggles
 # ------------------------------------------------------------------------------
-import os
 import sys
 
 import numpy as np
@@ -113,9 +112,7 @@ def figures(data, vdd, period):
 
 def measure():
     folder = report.folder()
-    vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
-    if not vdd > 0:
-        raise MeasureError("SIGNOFF_VDD is not set: the clock levels are unknown")
+    vdd = report.supply_volts()
     data = read_wrdata(folder / "entoggle.txt", ["en", "running", "still"])
     return figures(data, vdd, 1 / crystal.read().f)
 

@@ -16,6 +16,14 @@ def folder():
     return Path(os.environ.get("SIGNOFF_DIR", "."))
 
 
+def supply_volts():
+    """The corner's supply (V) that the sign-off gives a post script, or a refusal."""
+    vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
+    if not vdd > 0:
+        raise MeasureError("SIGNOFF_VDD is not set: the clock levels are unknown")
+    return vdd
+
+
 def emit(name, compute):
     """Print compute()'s figures as 'name = value', or the reason there are none, and return the exit code."""
     try:
