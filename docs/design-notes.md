@@ -150,6 +150,46 @@ NRB, a trial copy) brought IN within 0.2 mV of REP by the release, but the count
 never ended: CB's bleed is mirrored from FD, so the boosted follower bled ten times
 more than CS delivers. The repair is a bleed that does not follow the follower's tail.
 
+### Earlier figures of the review's squarer findings (R1, R5, R6, R8, R9)
+
+The result cells of the design review (Epiq design review, sections 1 and 2) keep the
+final figures; the earlier ones of its squarer findings are these.
+
+R1. On the first cut, the osc bench gave duty 49.3 % (tt), 54.0 % (ss_cold), 48.9 %
+(ss_hot), 51.3 % (ff_hot), within the 40 to 60 % limit but outside the 50 +- 3 %
+target at ss_cold, and sqduty gave duty 48.5 to 52.1 % at 80, 120 and 250 mV over the
+four corners (`make bench NAME=sqduty`).
+
+R5. On the first cut: idd 516 nA at tt (osc bench); squarer supply 108 nA (tt), 98
+(ss_cold), 102 (ss_hot), 149 (ff_hot) including its 50 nA ISQ leg, regenerative stage
+edges 5.7/8.0 ns (tt), 7.0/12.5 ns (ss_cold), 6.3/8.3 ns (ss_hot), 4.4/5.9 ns (ff_hot)
+rise/fall (sqduty); the fall at ss_cold missed the 10 ns target. After the R8 and R9
+repairs, sqduty prints the crowbar share of each stage: at tt the third stage 1.16 nA,
+the regenerative stage 0.17 nA, the ready-count inverters 0.07 nA and the NOR 1.18 nA,
+and at ff_hot mostly the minimum-length NOR (17.2 nA) and the third stage (9.8 nA);
+the squarer then drew 117 nA (tt) to 161 nA (ff_hot), and idd was 510 nA at tt with
+the core extracted.
+
+R6. Before the change of section 6: clk_edges = 0 at tt, ss_cold, ss_hot and ff_hot
+(`make bench NAME=quiet`), and in each of 30 mismatch samples at tt (a run while the
+squarer was designed); first-stage hysteresis 17.0 mV (tt), 15.8 (ss 0 C), 19.1 (ss 70
+C), 12.8 (ff 70 C) from a ramp in plain ngspice that was not kept as a bench.
+
+R8. The first repair gave clk_edges_still = 0, short_phases = 0, clk_high_at_enable =
+0 and clk_glitches = 0 at the four corners and the nine crossings (`make bench
+NAME=entoggle`, `make crossings NAME=entoggle`, core extracted); shortest phase 47.5
+to 49.0 % of a period; first CLK rise 194 to 305 us after EN. A disable cut a running
+high phase (2 of 2 disables at every corner); the internal enable ENI = EN or CLK now
+keeps the IP running to the end of that phase, and entoggle judges the phase across
+each disable whole: 0 cut phases at the four corners, those phases 46.9 to 51.5 % of a
+period, CLK falling 9.0 to 9.8 us after EN (entoggle, core extracted, on the squarer
+before its jitter change; section 2).
+
+R9. Before the change of section 6: IN settled in 610 us (tt), 732 (ss_cold), 702
+(ss_hot), 519 us (ff_hot), and in 519 to 702 us at the crossings (sqduty); osc duty
+49.5 % (tt), 48.8 (ss_cold), 48.8 (ss_hot), 50.9 % (ff_hot), core extracted, against
+49.3, 54.0, 48.9 and 51.3 % on the first cut.
+
 ## 4. Benches
 
 | case | cause | fix |
@@ -161,6 +201,15 @@ more than CS delivers. The repair is a bleed that does not follow the follower's
 | the iref bench read 0.91 %/V of line sensitivity at tt where refstart, settled at 1.62 and 1.98 V, gives 0.15 %/V | its 1.62 V step began at the supply ramp, so it averaged the start-up's settling tail, which the re-arming start-up made longer | the corner's supply comes first and is held for 1 ms, then 1.62 V and 1.98 V |
 | entoggle counted no CLK edge while EN was low, so an IP that did not power down could pass whenever CLK happened to be low at the next EN rise (found by reading the post script) | the post script judged only the enabled windows and CLK's level at each EN rise | it prints clk_rises_disabled, the CLK rises between each EN fall and the next EN rise, which a clean stop leaves at 0 (pytest cases: a clock running on through the 300 us gap, and a clean stop); 0 at the four corners on the final design's entoggle waveforms |
 | the preset bench at the four corners on the final design stopped at the sign-off's 60-minute command time-out, its forced-current sweep done (284.3, 279.0, 279.8 and 286.7 mV at tt, ss_cold, ss_hot and ff_hot, each 2.1 mV below the first squarer's) and its free-running pair not (`signoff sim signoff/epiq.toml preset --corner CORNER -j 1`, 2026-12-25) | the four corners ran at once beside a 30-sample `make mc` on the eight cores, and the forced sweep alone took 52 minutes a corner | not mended: `make preset` is to run alone on the machine; benches/osc_preset.csv still holds the bracket of the first squarer, on which every osc figure of the last sign-off run rests |
+
+The result cells of the design review (Epiq design review, sections 1 and 2) keep the
+final figures; the earlier ones of its bench findings are these.
+
+R4. On the first cut, `make dead-pierce` at tt gave growth -9.35 /s from 253.7 mV and
+no f_clk, duty or idd printed.
+
+R10. Fitting XIN's rising crossings alone had read 32.7706 and 32.7743 kHz at ss_cold
+and ss_hot, where XIN's mean drifts.
 
 ## 5. Targets of the plan still missed
 
@@ -235,8 +284,8 @@ ff_hot, and idd 582.3 nA at tt.
 
 Two attempts were made. The first used a stage of six times the first cut's current
 and gave 3.46, 2.86, 3.83 and 4.58 ns at tt, ss_cold, ss_hot and ff_hot, idd 561.4 nA
-at tt, but a duty of 46.79 % at ss_cold (osc) and 47.21 % at 80 mV (sqduty), outside
-the plan's 50 +- 3 %. The second, kept, adds two units to the stage for a faster rising
+at tt, but a duty of 46.79 % at ss_cold (osc), outside the plan's 50 +- 3 %, and
+47.21 % at 80 mV (sqduty), just inside it. The second, kept, adds two units to the stage for a faster rising
 edge on the same capacitance. The failures met on the way are these; the ones marked
 scratch come from plain ngspice copies of the model's noise deck at the corner, the
 others from the benches named.
@@ -279,6 +328,18 @@ signoff/epiq.toml model --corner tt`, core extracted.
 | the describing function found no gate bias at an XIN amplitude of 0.29 V | XOUT's swing was iterated from the small-signal stage (1.87 times XIN's), which took XOUT's trough far below VSS, where Mn conducts backwards and the iteration ran away | XOUT's swing is the first consistent one counted up from that of a stage with no gain, and an amplitude at which Gm reaches zero first lies beyond the steady one |
 | jitter 23 ns at tt from 1.0 mV rms of noise | the first stage's output noise was referred to XIN by its gain at each frequency, and the AC coupling makes that gain small below 1 kHz | the output noise is referred by the gain at the crystal's frequency, as an edge moves by the output's noise over the output's slope: 9.8 ns |
 | steady amplitude 295.1 mV against 280.5 mV from the transistors (tt) | the model holds XOUT's mean at XIN's, while in the transistors XOUT's mean sits about 50 mV lower (osc bench, tt: XIN 108.8 to 574.3 mV, XOUT 5.3 to 577.0 mV), so their trough reaches triode at a smaller amplitude | kept and stated; the start-up time moves by ln(295.1 / 280.5) / 15.9 s, 3 ms |
+
+The result cells of the design review (Epiq design review, section 1) keep the final
+figures; the earlier ones of its amplitude finding are these.
+
+R2. `make preset` on the first cut put the steady XIN amplitude at 285 to 293 mV,
+and its notes took the large-signal |Rneg| falling as 1/A for a sign that the
+starved current sets the amplitude. That was wrong, and R2 holds. On the first
+squarer the model's Bessel ratio alone gave 341 mV at tt, +22 % of the transient
+bracket of `make preset` (Epiq datasheet, section 4). On the final design the
+model's amplitudes lie -0.8 to +4.4 % of the forced-current figures of the preset
+bench (284.3, 279.0, 279.8, 286.7 mV; its free-running pair stopped at the time-out,
+section 4).
 
 ## 8. Controller (epiq_ctrl)
 

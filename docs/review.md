@@ -19,12 +19,12 @@ The following table gives each finding with its fix, its test or run, and the re
 
 | finding | severity | fix | test or run | result |
 |---|---|---|---|---|
-| R1: a squarer self-biased from its own output puts its threshold on VDD's mean, not the sine's (duty near 33 %) | serious | first stage biased through a symmetric pseudo-resistor from a replica with its input tied to its output | duty row of the osc bench at every corner; sqduty bench, duty at 80, 120 and 250 mV at every corner; crossings at 1.62 and 1.98 V, sf and fs | osc bench duty 49.3 % (tt), 54.0 % (ss_cold), 48.9 % (ss_hot), 51.3 % (ff_hot), within the 40 to 60 % limit but outside the 50 +- 3 % target at ss_cold; sqduty duty 48.5 to 52.1 % at 80, 120 and 250 mV over the four corners (`make bench NAME=sqduty`); the crossings are not run yet (signoff/pending); after the squarer's first stage was scaled for the jitter row (design notes, section 6): osc duty 48.57 (tt), 47.28 (ss_cold), 47.88 (ss_hot) and 50.68 % (ff_hot) (`signoff run signoff/epiq.toml`, 2026-12-25, core extracted), ss_cold and ss_hot outside the 50 +- 3 % target, and sqduty 47.68 to 52.91 % at 80, 120 and 250 mV over the four corners |
-| R2: the Pierce amplitude is set by drain clipping, not by the starved current | serious | amplitude budget of 100 to 200 mV, the model's describing function to include Mn's triode region, the osc preset taken from a transistor run | `make preset`: large-signal \|Rneg\| under a forced motional current at each corner, and the steady amplitude where it equals Rm; the model's amplitude against it | `make preset` on the first cut put the steady XIN amplitude at 285 to 293 mV, and its notes took the large-signal |Rneg| falling as 1/A for a sign that the starved current sets the amplitude. That was wrong, and R2 holds: in steady oscillation XOUT's trough is at 5.3 mV (tt), 14.7 (ss_cold), 3.4 (ss_hot) and -0.4 mV (ff_hot), and XOUT stays below 50 mV for 17.1, 11.3, 18.7 and 24.1 % of each period (osc bench, core extracted, in `signoff run signoff/epiq.toml`), so Mn is in triode at the trough and the amplitude is drain-limited. It is larger than the plan's 100 to 200 mV: 280.5 (tt), 270.6 (ss_cold), 291.7 (ss_hot) and 299.8 mV (ff_hot) from the transient bracket of `make preset` (R11). The model (epiq/model.py), whose describing function keeps Mn's triode region at XOUT's trough, gives 293.5 (tt), 291.3 (ss_cold), 288.0 (ss_hot) and 284.4 mV (ff_hot) on the final design (model bench in `signoff run signoff/epiq.toml`, 2026-12-25), from -5.1 to +7.6 % of the transient bracket of `make preset`, which ran on the first squarer, and -0.8 to +4.4 % of the forced-current figures of the preset bench on the final design (284.3, 279.0, 279.8, 286.7 mV; its free-running pair stopped at the time-out, design notes, section 4); on the first squarer its Bessel ratio alone gave 341 mV at tt, +22 % of the bracket (Epiq datasheet, section 4) |
+| R1: a squarer self-biased from its own output puts its threshold on VDD's mean, not the sine's (duty near 33 %) | serious | first stage biased through a symmetric pseudo-resistor from a replica with its input tied to its output | duty row of the osc bench at every corner; sqduty bench, duty at 80, 120 and 250 mV at every corner; crossings at 1.62 and 1.98 V, sf and fs | after the squarer's first stage was scaled for the jitter row (design notes, section 6): osc duty 48.57 (tt), 47.28 (ss_cold), 47.88 (ss_hot) and 50.68 % (ff_hot) (`signoff run signoff/epiq.toml`, 2026-12-25, core extracted), each within the 50 +- 3 % target, and sqduty 47.68 to 52.91 % at 80, 120 and 250 mV over the four corners; sqduty at the nine crossings ran on the earlier squarer (section 3 below); the earlier figures are in the design notes, section 3 |
+| R2: the Pierce amplitude is set by drain clipping, not by the starved current | serious | amplitude budget of 100 to 200 mV, the model's describing function to include Mn's triode region, the osc preset taken from a transistor run | `make preset`: large-signal \|Rneg\| under a forced motional current at each corner, and the steady amplitude where it equals Rm; the model's amplitude against it | R2 holds: in steady oscillation XOUT's trough is at 5.3 mV (tt), 14.7 (ss_cold), 3.4 (ss_hot) and -0.4 mV (ff_hot), and XOUT stays below 50 mV for 17.1, 11.3, 18.7 and 24.1 % of each period (osc bench, core extracted, in `signoff run signoff/epiq.toml`), so Mn is in triode at the trough and the amplitude is drain-limited, larger than the plan's 100 to 200 mV: 280.5 (tt), 270.6 (ss_cold), 291.7 (ss_hot) and 299.8 mV (ff_hot) from the transient bracket of `make preset` (R11), which ran on the first squarer. The model (epiq/model.py), whose describing function keeps Mn's triode region at XOUT's trough, gives 293.5 (tt), 291.3 (ss_cold), 288.0 (ss_hot) and 284.4 mV (ff_hot) on the final design (model bench in `signoff run signoff/epiq.toml`, 2026-12-25), from -5.1 to +7.6 % of that bracket; the earlier figures are in the design notes, section 7 |
 | R3: Rf had no bound and no bias, so leakage and wake-up break the bias | serious | Rf gate-biased from a replica fed by IRF, 0.1 GOhm <= Rf <= 2 GOhm; rneg and osc refuse a bad operating point; wake bench | pytest cases on the rneg post script (an offset of +-20 mV and a V_DS of 50 mV are refused); the operating point that the rneg bench prints at every corner; Rf from a +-5 mV step at each corner; wake bench at tt, ss_cold and ff_hot | pytest cases pass; the rneg bench's operating point: V(XIN) - V(XOUT) = +0.13 mV (tt), +0.13 mV (ss_cold), -2.6 mV (ss_hot), -1.9 mV (ff_hot), V(XOUT) 0.43 to 0.52 V; Rf 0.196 GOhm (tt), 0.201 (ss_cold), 0.210 (ss_hot), 0.179 (ff_hot) from a scratch bench that was not kept; wake: t_wake_en_ms 0.28 (tt), 0.28 (ss_cold), 0.31 (ff_hot), t_wake_supply_ms 0.27, 0.30, 0.29, against a 20 ms target; the model's start-up time includes the Pierce bias's wake time from its own EN-edge transient (XOUT within 5 mV of its operating point), 0.37 (tt), 0.32 (ss_cold), 0.37 (ss_hot) and 0.78 ms (ff_hot), and is 1.054, 1.186, 1.166 and 0.964 s (model bench in `signoff run signoff/epiq.toml`, 2026-12-25, core extracted) |
-| R4: the osc bench could not tell a running oscillator from a crystal ringing down | serious | preset below the steady amplitude; f_clk, duty and idd printed only after the XIN envelope is shown to grow | pytest case test_osc_gives_no_clock_figure_for_a_crystal_ringing_down; `make dead-pierce` (osc bench, tt, Mn's gate on XOUT); growth rate printed by the osc bench at every corner | the pytest case passes; `make dead-pierce` at tt: growth -9.35 /s from 253.7 mV and no f_clk, duty or idd printed, and on the repaired design -9.09 /s from 242.4 mV with no clock figure (the patch changes the schematic, so this run simulates the schematic); growth with the live stage 0.85 /s (tt), 1.57 (ss_cold), 1.69 (ss_hot), 1.86 (ff_hot) |
-| R5: starved edges into full-drive inverters break the supply budget | serious | a current-limited regenerative stage with edges of 10 ns or less before any full-drive gate | idd row of the osc bench at tt; sqduty bench: squarer supply current and the regenerative stage's edges at every corner | idd 516 nA at tt (osc bench); squarer supply 108 nA (tt), 98 (ss_cold), 102 (ss_hot), 149 (ff_hot) including its 50 nA ISQ leg, regenerative stage edges 5.7/8.0 ns (tt), 7.0/12.5 ns (ss_cold), 6.3/8.3 ns (ss_hot), 4.4/5.9 ns (ff_hot) rise/fall (sqduty); the fall at ss_cold misses the 10 ns target. After the R8 and R9 repairs, sqduty prints the crowbar share of each stage: 2.2 % of the squarer's supply at tt (third stage 1.16 nA, regenerative stage 0.17 nA, ready-count inverters 0.07 nA, NOR 1.18 nA), 0.7 % (ss_cold), 1.6 % (ss_hot) and 17.2 % at ff_hot, mostly the minimum-length NOR (17.2 nA) and the third stage (9.8 nA); the squarer draws 117 nA (tt) to 161 nA (ff_hot), and its regenerative edges take 8.8 to 24.4 ns over the corners and crossings, missing the 10 ns target (design notes, section 5); idd 510 nA at tt with the core extracted; after the squarer's first stage was scaled for the jitter row (design notes, section 6): idd 582.3 nA at tt (`signoff run signoff/epiq.toml`, 2026-12-25, core extracted), the squarer 190.5 (tt) to 244.4 nA (ff_hot) (sqduty) |
-| R6: CLK chatters while the crystal grows from 1 uV | serious | symmetric hysteresis of 10 to 20 mV in the first stage | quiet bench (10 uV sine plus seeded noise of about 1.5 times the first stage's own) at every corner and 30 mismatch samples at tt | clk_edges = 0 at tt, ss_cold, ss_hot and ff_hot (`make bench NAME=quiet`), and in each of 30 mismatch samples at tt (a run while the squarer was designed); first-stage hysteresis 17.0 mV (tt), 15.8 (ss 0 C), 19.1 (ss 70 C), 12.8 (ff 70 C) from a ramp in plain ngspice that was not kept as a bench; after the squarer's change of design notes section 6, clk_edges = 0 at the four corners (`signoff sim signoff/epiq.toml quiet`, core extracted); the 30 mismatch samples were not rerun on it |
+| R4: the osc bench could not tell a running oscillator from a crystal ringing down | serious | preset below the steady amplitude; f_clk, duty and idd printed only after the XIN envelope is shown to grow | pytest case test_osc_gives_no_clock_figure_for_a_crystal_ringing_down; `make dead-pierce` (osc bench, tt, Mn's gate on XOUT); growth rate printed by the osc bench at every corner | the pytest case passes; `make dead-pierce` at tt on the repaired design: growth -9.09 /s from 242.4 mV with no clock figure (the patch changes the schematic, so this run simulates the schematic); growth with the live stage 0.85 /s (tt), 1.57 (ss_cold), 1.69 (ss_hot), 1.86 (ff_hot); the first cut's figure is in the design notes, section 4 |
+| R5: starved edges into full-drive inverters break the supply budget | serious | a current-limited regenerative stage with edges of 10 ns or less before any full-drive gate | idd row of the osc bench at tt; sqduty bench: squarer supply current and the regenerative stage's edges at every corner | after the squarer's first stage was scaled for the jitter row (design notes, section 6): idd 582.3 nA at tt (`signoff run signoff/epiq.toml`, 2026-12-25, core extracted), the squarer 190.5 (tt) to 244.4 nA (ff_hot) (sqduty). After the R8 and R9 repairs the crowbar is 2.2 % of the squarer's supply at tt, 0.7 % (ss_cold), 1.6 % (ss_hot) and 17.2 % at ff_hot, and the regenerative edges take 8.8 to 24.4 ns over the corners and crossings, missing the 10 ns target (sqduty; design notes, section 5); the earlier figures are in the design notes, section 3 |
+| R6: CLK chatters while the crystal grows from 1 uV | serious | symmetric hysteresis of 10 to 20 mV in the first stage | quiet bench (10 uV sine plus seeded noise of about 1.5 times the first stage's own) at every corner and 30 mismatch samples at tt | after the squarer's change of design notes section 6, clk_edges = 0 at the four corners (`signoff sim signoff/epiq.toml quiet`, core extracted); the 30 mismatch samples were not rerun on it; the earlier figures are in the design notes, section 3 |
 
 ## 2. Findings on the first transistor cut
 
@@ -34,9 +34,9 @@ run, and the result.
 | finding | severity | fix | test or run | result |
 |---|---|---|---|---|
 | R7: after a supply dip that does not reach 0 V, SENSE stays charged and the start-up stays disarmed, so IREF took 1.0 to 1.8 ms at ss_cold to return within 5 % | serious | an arm stage fires the kick whenever SENSE sits low against a small loop current: an LVT PMOS driven by VDD - V(SENSE) against a copy of M1 of about IREF/20, then an inverter to the kick gate | refdip bench: sixteen 100 us dips with 10 us edges, to 1.5 V down to 0 V in 0.1 V steps, recovery to within 5 % after each; at the four corners, in 30 mismatch samples at tt and at the crossings | worst recovery 331 us (tt), 456 (ss_cold), 366 (ss_hot), 272 us (ff_hot) on the schematic, against 767, 1651, 690 and 537 us with the first cut's start-up (`signoff sim signoff/epiq.toml refdip --corner CORNER`, before and after the change); 316 to 355 us over 30 samples at tt; 278 to 470 us at the nine crossings (`make crossings NAME=refdip`, core extracted); kick left at most 2.3e-6 % of IREF. Dips to about 0.85 to 0.95 V at ss_cold leave SENSE high and do not fire the kick, but the loop keeps a quarter of IREF and recovers alone within 470 us |
-| R8: from the second EN rise on, CLK goes high about 1 ns after EN and a short low pulse follows, with the crystal running or still | serious | power-down holds OUT3 low and OUT4 high, the state that means CLK low, and the output NOR is gated by a ready count instead of ENB: each squarer cycle moves a 34 fF charge into a 206 fF capacitor against a bleed, a Schmitt turns after 5 to 10 cycles, and its output is sampled only while OUT4 is high, so CLK first rises on a whole phase | entoggle bench: EN low for 20 us, 300 us and 5 us, with the crystal running (preset near 250 mV) and still; it counts CLK edges with the crystal still, phases shorter than 40 % of a period, CLK high at enable and glitches; four corners and nine crossings | clk_edges_still = 0, short_phases = 0, clk_high_at_enable = 0 and clk_glitches = 0 at the four corners and the nine crossings (`make bench NAME=entoggle`, `make crossings NAME=entoggle`, core extracted); shortest phase 47.5 to 49.0 % of a period; first CLK rise 194 to 305 us after EN. A disable cut a running high phase (2 of 2 disables at every corner); the internal enable ENI = EN or CLK now keeps the IP running to the end of that phase, and entoggle judges the phase across each disable whole: 0 cut phases at the four corners, those phases 46.9 to 51.5 % of a period, CLK falling 9.0 to 9.8 us after EN (entoggle, core extracted, on the squarer before its jitter change; design notes, section 2). On the final squarer (entoggle at the four corners, 2026-12-25, core extracted): 0 cut phases, clk_edges_still = 0, short_phases = 0, clk_high_at_enable = 0 and clk_glitches = 0; phases across the disables 47.4 to 52.3 % of a period, CLK falling 9.4 to 10.4 us after EN; shortest phase 45.65 (ss_hot) to 47.03 % (ff_hot); first CLK rise at most 214 (tt), 255 (ss_cold), 224 (ss_hot) and 183 us (ff_hot) after EN; no CLK rise while EN is low (clk_rises_disabled = 0 at the four corners, a figure added to entoggle's post script after that run and computed by it from the same run's waveform files); the crossings were not rerun |
-| R9: the squarer's input pseudo-resistor spans 55 MOhm to 0.6 TOhm, so the osc bench read duty at ss_cold while IN still moved (54.0 %, settling to 48.8 % after 20 ms) | serious | IN is driven by a unity-gain follower of REP with a 1.4 nA tail: its saturated output current bounds the time constant at every corner and is odd in IN - REP, so a symmetric swing leaves IN's mean on REP | sqduty: a -100 mV step of XIN's mean at 300 mV swing, the time until IN stays within 2 mV and IN's mean offset from REP; osc bench: IN's mean offset from REP over the window in which duty is read; four corners and nine crossings | IN settles in 610 us (tt), 732 (ss_cold), 702 (ss_hot), 519 us (ff_hot), and in 519 to 702 us at the crossings (sqduty); IN's mean sits +3.4 to +4.5 mV above REP at the corners and +2.9 to +4.9 mV at the crossings (sqduty), and over the osc bench's duty window +1.6 mV (tt), +1.9 (ss_cold), +2.5 (ss_hot) and +0.8 mV (ff_hot); osc duty 49.5 % (tt), 48.8 (ss_cold), 48.8 (ss_hot), 50.9 % (ff_hot), core extracted, against 49.3, 54.0, 48.9 and 51.3 % on the first cut; after the squarer's change of design notes section 6, with Cc = 1.0 pF, IN settles in 1068 to 1434 us over the four corners (sqduty); the crossings were not rerun on it |
-| R10: f_clk came from the first and last edges, so two decks of one circuit gave 32.7705 and 32.7644 kHz | moderate | the period is fitted through every edge, rising and falling apart, and XIN's frequency through its interpolated rising and falling crossings; the osc bench's maximum step is 0.05 us, since the trapezoidal rule at 0.25 us ran the resonator 214 ppm slow | pytest cases: a period through jittered edges to 10 ppm, a clock pulled by 160 ppm read within 2 ppm, a missed edge refused, XIN's frequency under a drifting mean; osc bench at the four corners | f_clk 32.77322 (tt), 32.77297 (ss_cold), 32.77315 (ss_hot), 32.77330 kHz (ff_hot), and f_xin 32.77317, 32.77311, 32.77314 and 32.77320 kHz, so the two agree within 5 ppm (core extracted, `signoff run`); fitting XIN's rising crossings alone had read 32.7706 and 32.7743 kHz at ss_cold and ss_hot, where XIN's mean drifts; the same deck at tt gave 32.76623 kHz at a 0.25 us step and 32.77323 kHz at 0.05 us |
+| R8: from the second EN rise on, CLK goes high about 1 ns after EN and a short low pulse follows, with the crystal running or still | serious | power-down holds OUT3 low and OUT4 high, the state that means CLK low, and the output NOR is gated by a ready count instead of ENB: each squarer cycle moves a 34 fF charge into a 206 fF capacitor against a bleed, a Schmitt turns after 5 to 10 cycles, and its output is sampled only while OUT4 is high, so CLK first rises on a whole phase | entoggle bench: EN low for 20 us, 300 us and 5 us, with the crystal running (preset near 250 mV) and still; it counts CLK edges with the crystal still, phases shorter than 40 % of a period, CLK high at enable and glitches; four corners and nine crossings | on the final squarer (entoggle at the four corners, 2026-12-25, core extracted): 0 cut phases, clk_edges_still = 0, short_phases = 0, clk_high_at_enable = 0 and clk_glitches = 0, and no CLK rise while EN is low (clk_rises_disabled = 0 at the four corners, a figure added to entoggle's post script after that run and computed by it from the same run's waveform files); phases across the disables 47.4 to 52.3 % of a period, CLK falling 9.4 to 10.4 us after EN; shortest phase 45.65 (ss_hot) to 47.03 % (ff_hot); first CLK rise at most 214 (tt), 255 (ss_cold), 224 (ss_hot) and 183 us (ff_hot) after EN. The crossings were not rerun; the earlier figures are in the design notes, section 3 |
+| R9: the squarer's input pseudo-resistor spans 55 MOhm to 0.6 TOhm, so the osc bench read duty at ss_cold while IN still moved (54.0 %, settling to 48.8 % after 20 ms) | serious | IN is driven by a unity-gain follower of REP with a 1.4 nA tail: its saturated output current bounds the time constant at every corner and is odd in IN - REP, so a symmetric swing leaves IN's mean on REP | sqduty: a -100 mV step of XIN's mean at 300 mV swing, the time until IN stays within 2 mV and IN's mean offset from REP; osc bench: IN's mean offset from REP over the window in which duty is read; four corners and nine crossings | after the squarer's change of design notes section 6, with Cc = 1.0 pF, IN settles in 1068 to 1434 us over the four corners (sqduty); the crossings were not rerun on it. Before that change IN's mean sat +3.4 to +4.5 mV above REP at the corners and +2.9 to +4.9 mV at the crossings (sqduty), and over the osc bench's duty window +1.6 mV (tt), +1.9 (ss_cold), +2.5 (ss_hot) and +0.8 mV (ff_hot); the earlier settling and duty figures are in the design notes, section 3 |
+| R10: f_clk came from the first and last edges, so two decks of one circuit gave 32.7705 and 32.7644 kHz | moderate | the period is fitted through every edge, rising and falling apart, and XIN's frequency through its interpolated rising and falling crossings; the osc bench's maximum step is 0.05 us, since the trapezoidal rule at 0.25 us ran the resonator 214 ppm slow | pytest cases: a period through jittered edges to 10 ppm, a clock pulled by 160 ppm read within 2 ppm, a missed edge refused, XIN's frequency under a drifting mean; osc bench at the four corners | f_clk 32.77322 (tt), 32.77297 (ss_cold), 32.77315 (ss_hot), 32.77330 kHz (ff_hot), and f_xin 32.77317, 32.77311, 32.77314 and 32.77320 kHz, so the two agree within 5 ppm (core extracted, `signoff run`); the same deck at tt gave 32.76623 kHz at a 0.25 us step and 32.77323 kHz at 0.05 us; the earlier fit's figures are in the design notes, section 4 |
 | R11: the forced-current preset lay 7 to 10 % above the amplitude of zero growth | moderate | `make preset` records the steady amplitude from a pair of free-running transients of the whole IP, one started below and one above, and the osc bench starts at 85 % of it | `make preset` at the four corners; the osc bench's growth rate | steady XIN amplitude 280.5 (tt), 270.6 (ss_cold), 291.7 (ss_hot), 299.8 mV (ff_hot), against 286.4, 281.1, 281.9 and 288.8 mV from the forced current; growth from 85 % of it 1.57, 4.79, 1.72 and 1.99 /s against the crystal's own -4.45 /s (osc bench, core extracted) |
 | R12: IXO = 8.45 IREF and IRF = 0.63 IREF instead of 8 and 0.5 | moderate | the NMOS input diode and the two sinks that turn the current round are self-cascoded units, so all three work at the same V_DS; IRF is stated, not mended | plain ngspice, the whole IP with ammeters in the bias block's outputs, tt and ss/ff at 0 and 70 C | IXO = 8.04 IREF (tt), 8.02 (ss, 0 C, 1.62 V), 8.03 (ss, 70 C, 1.62 V), 8.06 (ff, 70 C, 1.98 V); ISQ 2.00 to 2.01 IREF; IRF 0.59 to 0.60 IREF, which moves Rf only through its replica (V(XIN) - V(IRF) = -6.8 mV at tt in the rneg bench) |
 | R13: the crystal's values were typed twice, in the bench crystal and in the Python benches, so another crystal would give a wrong preset silently | moderate | the bench crystal's subcircuits carry its values as default parameters, and the Python benches read them from there | pytest cases: the specified crystal read back, another crystal's preset, a crystal file with a value missing or garbled fails | the cases pass (`make pytest`); the entoggle deck, a plain deck that cannot read Python, still types its preset step from 18.7 pF, which only sets how the running crystal starts and moves none of its figures |
