@@ -106,10 +106,13 @@ def fixed_top(gm1=1, gm0=0):
 
     Its pins are the top level's. The controller's outputs are tied to what its
     combinational logic gives with AREG low: k = S for the pins GM1, GM0 given
-    here, and DET = 0. A bench that reads analog figures in fixed mode and
-    runs many decks (the model) uses it, since the controller's 1064
-    transistors would make each time point about four times dearer; CLK then
-    misses the load of the controller's two clock-gate inputs.
+    here, and DET = 0. The benches that read analog figures of fixed mode in
+    a transient or over many decks (osc, growth, model) use it: the
+    controller's 1064 transistors make each time point about seven times
+    dearer, and in a whole-IP transient its netlist drew a false supply
+    current and lost its flops' state (design notes, section 10). CLK then
+    misses the load of the controller's two clock-gate inputs, and the supply
+    its fixed-mode draw, 1.6 nA at tt on the netlist alone.
     """
     k = start_code(gm1, gm0)
     code = " ".join("VDD" if k >= j + 8 else "VSS" for j in range(13))
@@ -133,9 +136,16 @@ def includes(header, netlist):
 
 
 def oscillator(env, vpreset):
-    """The whole IP on the bench crystal, preset through Cm (preset_volts), at the command's corner."""
+    """The IP in fixed mode on the bench crystal, preset through Cm (preset_volts), at the command's corner.
+
+    The controller is left out (fixed_top): in a whole-IP transient its
+    gate-level netlist drew a false 35 uA for tens of microseconds at tt and
+    lost its flops' state (design notes, section 10), and in fixed mode its
+    outputs are the constants that fixed_top ties.
+    """
     return f"""{includes(env['SIGNOFF_HEADER'], env['SIGNOFF_NETLIST'])}
+{fixed_top()}
 {pins(float(env['SIGNOFF_VDD']))}
-{dut()}
+{dut(top='epiq_fixed')}
 XBOARD   xin xout vpad 0 xtal_board
 XXTAL    xin xout xtal_motional vpreset={vpreset:.6g}"""

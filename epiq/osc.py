@@ -14,20 +14,12 @@ from .waves import read_wrdata
 
 PRESETS = ngspice.ROOT / "benches" / "osc_preset.csv"
 PRESET_SHARE = 0.85
-# 2.5 ms hold 81 cycles: the envelope's growth is fitted from SETTLE on, the
-# clock's figures over the 42 cycles from CLOCK_FROM on. The controller's
-# gate-level netlist in the top makes every time point about seven times as
-# dear as the analog blocks alone (design notes, section 10), so the run is
-# kept short; at tt, on the top before the controller, 4 ms and 2.5 ms gave
-# f_clk 32.772 and 32.773 kHz, duty 48.62 and 48.67 %, idd 582.8 and 582.1 nA.
-STOP = 2.5e-3
+STOP = 4e-3
 SETTLE = 0.5e-3
-CLOCK_FROM = 1.2e-3
+CLOCK_FROM = 2e-3
 # At 0.25 us the trapezoidal rule's phase error pulled f_clk 214 ppm low at tt
-# (32.76623 against 32.77323 kHz at 0.05 us). The error goes as the step's
-# square, (w h)^2 / 12: about 9 ppm at 0.05 us and 35 ppm at 0.1 us, against
-# the +-1000 ppm of the osc rows; 0.1 us halves the time points.
-MAX_STEP = 0.1e-6
+# (32.76623 against 32.77323 kHz at 0.05 us); at 0.05 us it is about 9 ppm.
+MAX_STEP = 0.05e-6
 TRIODE = 50e-3
 WAVES = ["xin", "xout", "clk", "vdd", "in", "rep"]
 
@@ -45,7 +37,6 @@ def steady_amplitude(corner, table=PRESETS):
 def write_deck(env, vpreset):
     return f"""* osc at {env['SIGNOFF_CORNER']}
 {deck.oscillator(env, vpreset)}
-.option klu
 .save v(xin) v(xout) v(clk) i(vdd) v(xdut.xsq.in) v(xdut.xsq.rep)
 .control
 set wr_singlescale

@@ -29,8 +29,9 @@ def write_deck(env, current, frequency):
     vdd = float(env["SIGNOFF_VDD"])
     return f"""* preset at {env['SIGNOFF_CORNER']}, {current:.4g} A
 {deck.includes(env['SIGNOFF_HEADER'], env['SIGNOFF_NETLIST'])}
+{deck.fixed_top()}
 {deck.pins(vdd)}
-{deck.dut()}
+{deck.dut(top='epiq_fixed')}
 XBOARD   xin xout vpad 0 xtal_board
 IM       xout xin sin(0 {current:.6g} {frequency:g})
 .save v(xin) v(xout)

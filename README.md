@@ -105,7 +105,12 @@ runs' values.
 | jitter (stretch) | <= 5 | ns | 4.53479 (ff_hot) | 0.465212 | 4.53446 (ff_hot) | 0.46554 |
 | line_sens (stretch) | <= 5 | %/V | 0.309994 (ss_cold) | 4.69001 | 0.250276 (ss_cold) | 4.74972 |
 
-The sign-off command labels a row "on the schematic" while any block of its bench has
+The fixed-mode benches that run transients (osc, growth, preset) and the model hold
+the top level without the controller, its outputs tied to k = S and DET = 0 as its
+combinational logic gives them with AREG low: in a whole-IP transient the
+controller's gate-level netlist drew a false supply current and lost its flops'
+state (design notes, section 10). Its own fixed-mode draw is 1.62 nA at tt on its
+netlist alone. The sign-off command labels a row "on the schematic" while any block of its bench has
 no layout. Every whole-IP bench holds epiq_bias and epiq_squarer, which are not drawn,
 so the rows print that label although epiq_ref and epiq_pierce are extracted in them;
 `make rneg` names the view of each block. The rows startup and model_rneg and the
