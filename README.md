@@ -77,8 +77,14 @@ simulations that its bench runs at the same corner on the same netlists.
 
 The following table gives every row of the locked sign-off limits with its worst
 figure over the corners it is judged at, and its margin to the limit, for the design
-before the regulation entered it (the DAC, the detector and the controller); the
-figures of the present tree are in the closing CI run's values. The first pair
+before the regulation entered it (the DAC, the detector and the controller). On the
+present tree, `.ci/run` on a clean clone (2026-12-26, 1604 s, every locked row met
+but the three flow rows, which stand in signoff/pending) gave: rneg 283.73 kohm at
+worst (ss_hot); iref -10.08 to +12.91 % over the corners and -7.06 to +5.33 % over
+30 samples; reference start-up at most 340.6 us (supply) and 335.7 us (enable); loop
+margin at least 3.008 dB; idd 580.47 nA at tt; duty 47.25 to 50.68 %; f_clk 32.77307
+to 32.77327 kHz; start-up at most 1.186 s; the model's |Rneg| within 0.67 %; jitter at
+most 4.536 ns; line sensitivity at most 0.310 %/V. The first pair
 of columns comes from `signoff run signoff/epiq.toml` on 2026-12-25 (verdict SIGNOFF
 PASS; epiq_ref and epiq_pierce extracted), the second from `signoff sim
 signoff/epiq.toml iref refstart refloop rneg osc model --schematic` on the same tree.
@@ -143,7 +149,8 @@ frequency, 32.77302 to 32.77323 kHz, is the crystal's series resonance pulled ab
 
 The regulation's figures are the project's own rows in signoff/epiq.toml (the
 specification sets none). They come from `signoff sim signoff/epiq.toml BENCH
---corner CORNER` on 2026-12-26 (the drawn core extracted), from `make -s logic`
+--corner CORNER` on 2026-12-26 (the drawn core extracted; `.ci/run` on a clean clone
+gave the same figures the same day), from `make -s logic`
 (Icarus, the controller's RTL around a plant of the model's envelope with the
 detector's tt thresholds) and from the controller's gate-level netlist alone in
 ngspice (the ctrl_gates deck in benches/, tt).
