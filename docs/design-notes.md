@@ -445,7 +445,7 @@ the controller's thermometer KT0..KT12.
 | case | cause | fix |
 |---|---|---|
 | every DAC step 19.45 nA at tt, 0.77 IREF instead of IREF/2 (dac bench on a copy whose diode leg was one W 4/L 2 device under a W 4/L 1 cascode, 2026-12-26) | a W 2 cell does not carry half the current of a W 4 diode at these short L and low V_DS: the narrow devices' thresholds and the cascode's share differ | the diode leg is two half cells: steps 12.664 to 12.665 nA at tt (88.68 nA at k = 7, 253.31 at k = 20), 11.355 to 11.356 (ss_cold), 12.702 to 12.703 (ss_hot) and 14.330 to 14.331 nA (ff_hot) (`signoff sim signoff/epiq.toml dac --corner CORNER`) |
-| regstep printed no figure at tt: every measure failed | the deck saved only its listed vectors, and v(vdd), from which the measures take their level, was not one of them | v(vdd) is saved (this is why the bench gave nothing in the last landing's CI run) |
+| regstep printed no figure at tt: every measure failed | the deck saved only its listed vectors, and v(vdd), from which the measures take their level, was not one of them | v(vdd) is saved |
 | in regstep at tt, the reset synchroniser's two flops and the count's first stage jumped to their reset state about once a cycle, while every input of theirs held still (run, RDY, CLK and the gated clock at their rails), so the first window came 3.5 cycles after RDY instead of 18 and lasted half a cycle (0.45 ms of the bench with the flops' nodes saved, 2026-12-26) | not found. Each jump comes on the first accepted step after ngspice has cut its step, as the squarer starts an edge; the trapezoidal rule's sign-alternating ringing follows on the flops' outputs. The jumps stay with a 0.1 us or 0.02 us maximum step, Gear integration, ITL4 = 100, chgtol = 1e-16, trtol = 1, rshunt = 1e12, gmin = 1e-10, without KLU, and with the controller's CLK and RDY copied from the squarer's through ideal voltage-controlled sources. With the controller clocked instead by an ideal pulse source of the same period inside the same whole-IP deck, the synchroniser releases once and stays released, and the count's first stage toggles on every edge but one; the netlist alone on ideal 2 ns edges (ctrl_gates) counts 18 edges to DET, a 64-cycle window and k from 16 to 15. So the squarer's own edges, which ngspice meets with rejected steps where a source's edges are breakpoints, seem to set the jumps | open: the rows reg_first_window, reg_window and reg_first_step stand in signoff/pending |
 | the osc bench at tt, the whole top level with the controller in it, read idd 998.16 nA against the locked 750 nA (`signoff sim signoff/epiq.toml osc --corner tt`, 2.5 ms, 2026-12-26) | from 1352.12 us, 0.2 us before a CLK rise, the supply drew a steady 35 uA more for some 20 us, while the 30 us means before it read 580 to 589 nA; a rerun of the same deck with more vectors saved did not repeat it at that instant, so the false draw comes and goes with the run's time steps, as the flops' jumps in regstep do | the benches that read fixed-mode figures from a transient or over many decks (osc, growth, preset and the model) hold the top level without the controller, its outputs tied to k = S and DET = 0 as its combinational logic gives them with AREG low (deck.fixed_top); the controller's own fixed-mode draw, 1.6 nA at tt on its netlist alone, and the load of its two clock-gate inputs on CLK are not in those figures. The osc bench is again the landed one (4 ms, 0.05 us steps) |
 
