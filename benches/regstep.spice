@@ -43,7 +43,7 @@ CRDY     rdy    0      5f
 set num_threads=1
 * RDY about 0.2 ms in, the window 18 cycles later and 64 long: 2.5 ms, then
 * whole cycles after the step; 0.5 us steps between the logic's edges
-tran 0.1u 3.2m 0 0.5u
+tran 0.1u 3.0m 0 0.5u
 let half = v(vdd)[0]/2
 let period = 1/32768
 meas tran t_rdy when v(rdy)=$&half rise=1

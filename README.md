@@ -78,8 +78,8 @@ simulations that its bench runs at the same corner on the same netlists.
 The following table gives every row of the locked sign-off limits with its worst
 figure over the corners it is judged at, and its margin to the limit, for the design
 before the regulation entered it (the DAC, the detector and the controller). On the
-present tree, `.ci/run` on a clean clone (2026-12-26, 1604 s, every locked row met
-but the three flow rows, which stand in signoff/pending) gave: rneg 283.73 kohm at
+present tree, `.ci/run` on a clean clone (2026-12-26, 1808 s, verdict SIGNOFF OPEN:
+every locked row met but the three flow rows, which stand in signoff/pending) gave: rneg 283.73 kohm at
 worst (ss_hot); iref -10.08 to +12.91 % over the corners and -7.06 to +5.33 % over
 30 samples; reference start-up at most 340.6 us (supply) and 335.7 us (enable); loop
 margin at least 3.008 dB; idd 580.47 nA at tt; duty 47.25 to 50.68 %; f_clk 32.77307

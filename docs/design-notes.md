@@ -464,5 +464,5 @@ and makes each time point seven times as dear; the number of time points hardly
 changes. With reltol = 1e-3 the landed osc bench ran in 110.4 s, but its idd moved
 by -4.9 nA and its duty by -0.55 %, so the tolerance stays. The fixed-mode benches
 now leave the controller out (above), so only rneg (an operating point and an AC
-run) and regstep hold its netlist in CI; regstep, 3.2 ms of the whole IP at 0.5 us
+run) and regstep hold its netlist in CI; regstep, 3.0 ms of the whole IP at 0.5 us
 steps, is CI's longest bench.
