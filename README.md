@@ -78,7 +78,7 @@ simulations that its bench runs at the same corner on the same netlists.
 The following table gives every row of the locked sign-off limits with its worst
 figure over the corners it is judged at, and its margin to the limit, for the design
 before the regulation entered it (the DAC, the detector and the controller). On the
-present tree, `.ci/run` on a clean clone (2026-12-26, 1808 s, verdict SIGNOFF OPEN:
+present tree, `.ci/run` on a clean clone (2026-12-26, 1866 s, verdict SIGNOFF OPEN:
 every locked row met but the three flow rows, which stand in signoff/pending) gave: rneg 283.73 kohm at
 worst (ss_hot); iref -10.08 to +12.91 % over the corners and -7.06 to +5.33 % over
 30 samples; reference start-up at most 340.6 us (supply) and 335.7 us (enable); loop

@@ -141,5 +141,5 @@ signoff/pending.
 |---|---|---|---|---|
 | R16: the loop could limit-cycle between two codes when A_hi / A_lo is near the levels' spacing | serious | A_lo about 110 mV and A_hi about 155 mV from unit counts of the detector (I0(x) = 3.5 and 8.5), their ratio at least 1.30 at every corner and in every mismatch sample; the loop checked for reversals after it holds | ampdet bench at the four corners (rows reg_threshold_ratio, reg_threshold_low, reg_threshold_high); ten mismatch samples at tt; logic bench, whose plant takes the detector's tt thresholds | A_lo 113.96 (tt), 102.89 (ss_cold), 129.25 (ss_hot), 127.67 mV (ff_hot), A_hi 160.87, 145.06, 182.49, 180.38 mV, ratio 1.410 to 1.413 (`signoff sim signoff/epiq.toml ampdet --corner CORNER`, 2026-12-26); ratio 1.345 to 1.505 in ten samples at tt; logic bench: k held at 9 (149.1 mV) 3.00 s after RDY, no reversal (`make -s logic`). The 30-sample run and the model's loop at each corner are not run yet |
 | R18: the controller's clocking ran in fixed mode and was four times its budget | serious | a clock gate enabled by AREG, RDY and EN clocks the loop, a second one enabled by DET clocks the synchronisers and the code, and the interval count is a ripple counter of which only the first stage runs at CLK | the gate-level netlist alone in ngspice at tt (ctrl_gates deck); the supply at tt without the controller in fixed mode (osc) and with the code forced (regidd) | controller: 1.62 nA in fixed mode, 4.73 nA regulating outside a window, 8.24 nA inside one (ctrl_gates, tt, 2026-12-26), against the 8 nA budget; analog blocks: osc idd 580.47 nA at tt (osc bench, controller left out, 2026-12-26), regidd 580.1 nA at k = 16, 491.4 nA at k = 9 and 479.4 nA at k = 8; the whole IP's supply in regulation on transistors waits on regstep (signoff/pending) |
-| R19: the gate-level controller multiplies the CPU time of every whole-IP bench | serious | the first window 16 cycles after the reset's release; about 1000 transistors; the fixed-mode benches (osc, growth, preset, the model) and the forced-code benches (iref, regidd) hold the top level without the controller, which its whole-IP transients also needed (design notes, section 10) | osc bench at tt before and after the controller entered the top (design notes, section 10) | osc at tt over 4 ms at a 0.1 us maximum step: 168.6 s before, 1189.4 s after (about 52 000 time points both); in CI only rneg and regstep hold the controller's netlist; `.ci/run` on a clean clone took 1808 s with regstep 3.2 ms long (30.1 minutes, 2026-12-26), and regstep is now 3.0 ms, which still holds RDY, the window and eight cycles after the step |
+| R19: the gate-level controller multiplies the CPU time of every whole-IP bench | serious | the first window 16 cycles after the reset's release; about 1000 transistors; the fixed-mode benches (osc, growth, preset, the model) and the forced-code benches (iref, regidd) hold the top level without the controller, which its whole-IP transients also needed (design notes, section 10) | osc bench at tt before and after the controller entered the top (design notes, section 10) | osc at tt over 4 ms at a 0.1 us maximum step: 168.6 s before, 1189.4 s after (about 52 000 time points both); in CI only rneg and regstep hold the controller's netlist; `.ci/run` on a clean clone took 1808 s with regstep 3.2 ms long and 1866 s with it 3.0 ms long (2026-12-26), so CI runs 0.1 to 1.1 minutes past its 30 minutes: missed, with regstep (about 17 minutes, started after the locked rows' benches) and the two planted faults (4 to 5 minutes) its longest parts |
 
