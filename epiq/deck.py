@@ -107,7 +107,7 @@ def fixed_top(gm1=1, gm0=0):
     Its pins are the top level's. The controller's outputs are tied to what its
     combinational logic gives with AREG low: k = S for the pins GM1, GM0 given
     here, and DET = 0. The benches that read analog figures of fixed mode in
-    a transient or over many decks (osc, growth, model) use it: the
+    a transient or over many decks (osc, growth, preset, model) use it: the
     controller's 1064 transistors make each time point about seven times
     dearer, and in a whole-IP transient its netlist drew a false supply
     current and lost its flops' state (design notes, section 10). CLK then

@@ -6,8 +6,8 @@
 # 150 and 130 mV at XIN; the crystal is preset at that level. The supply
 # current is the time-weighted mean over whole CLK cycles of the last
 # millisecond. The controller is left out (its 1064 transistors would
-# multiply the CPU time); its regulated-mode clocking is the Liberty
-# estimate that the design notes give, and is not in these figures.
+# multiply the CPU time); its own draw, 4.73 nA regulating on its netlist
+# alone at tt (design review, finding R18), is not in these figures.
 import sys
 from pathlib import Path
 
