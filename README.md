@@ -43,7 +43,7 @@ The top subcircuit `epiq` (cells/epiq.spice) has the following pins.
 | XIN | analog | crystal input node, Pierce gate, squarer and detector input |
 | XOUT | analog | crystal output node, Pierce drain |
 | CLK | output | rail-to-rail 32.768 kHz clock for one standard-cell input plus 20 fF |
-| RDY | output | 1 while CLK is released; 0 in power-down, until the first whole phase after EN or after a supply dip that stops the bias, and a few hundred us after the clock stops |
+| RDY | output | 1 while CLK is released; 0 in power-down, until the first whole phase after EN or after a supply dip that stops the bias, and after the clock stops, once the ready count has drained |
 
 The five analog blocks are one subcircuit a file in cells/: epiq_ref (the
 reference), epiq_bias (the mirror and the DAC), epiq_pierce (the Pierce stage and its
@@ -56,13 +56,13 @@ which the top level joins, so that its loop margin is measured on the drawn cell
 
 After EN rises, CLK stays low until the squarer's ready count has seen 5 to 10 cycles
 of the crystal's swing, so the first CLK edge starts a whole phase. With the crystal
-running, it comes at most 214, 255, 224 and 183 us after EN at tt, ss_cold, ss_hot and
-ff_hot (entoggle bench, core extracted, 2026-12-25). With the crystal still, CLK gives
-no edge. The mirror makes an internal enable ENI = EN or CLK, on which the reference,
-the mirror and the squarer run, so that when EN falls during a high phase the IP runs
-on until CLK falls at that phase's natural end, 9.4 to 10.4 us after EN in that bench
-(phases of 47.4 to 52.3 % of a period), and only then powers down, with CLK held at 0.
-The EN pin drives gates only.
+running, it comes 256 to 317 us after EN over the four corners (clkdip bench, EN after
+2 ms off, core extracted, 2026-12-26). With the crystal still, CLK gives no edge. The
+mirror makes an internal enable ENI = EN or CLK, on which the reference, the mirror and
+the squarer run, so that when EN falls during a high phase the IP runs on until CLK
+falls at that phase's natural end, 9.4 to 10.4 us after EN in the entoggle bench
+(core extracted, 2026-12-25; phases of 47.4 to 52.3 % of a period), and only then
+powers down, with CLK held at 0. The EN pin drives gates only.
 
 The reference and the Pierce stage are drawn, each by one Magic script in layout/,
 and every sign-off run simulates them extracted (capacitance only). The mirror and

@@ -57,10 +57,11 @@ on the same netlists.
 | VDD, VSS | supply | 1.62 to 1.98 V |
 | EN | input | 1 runs the oscillator; 0 lets CLK end its phase low, then powers every branch down and holds CLK at 0; it drives gates only |
 | GM1, GM0 | input, static | Pierce current N IREF, N = 4 + 4 GM1 + 2 GM0; default GM1 = 1, GM0 = 0 (N = 8), at which every row is judged |
+| AREG | input, static | 0: fixed Pierce current N IREF, the mode in which every row is judged; 1: amplitude regulation once RDY is high; it must be driven or tied, never left open |
 | XIN | analog | crystal input: Pierce gate and squarer input |
 | XOUT | analog | crystal output: Pierce drain |
 | CLK | output | rail-to-rail 32768 Hz clock (pulled by the load), for one standard-cell input plus 20 fF |
-| RDY | output | 1 while CLK is released; 0 in power-down, until the first whole phase after EN or after a supply dip that stops the bias, and a few hundred us after the clock stops |
+| RDY | output | 1 while CLK is released; 0 in power-down, until the first whole phase after EN or after a supply dip that stops the bias, and after the clock stops, once the ready count has drained |
 
 ## 4. Electrical characteristics
 
@@ -220,6 +221,6 @@ The reference (top) and the Pierce stage (bottom), from `make layout`.
 
 ## 10. Open items
 
-The sign-off's open items (signoff/pending) when this datasheet was made:
-
-- none
+The sign-off's open items, each with its reason, are kept in one list, signoff/pending,
+which `make pending` and every CI run print; this page does not copy that list, which
+changes as items close.

@@ -232,10 +232,10 @@ extracted.
 
 The reference's start-up kick is fed from the internal enable ENI (section 2), which
 the bias block drives from VDD; the EN pin drives gates alone. After EN rises, CLK stays
-low for the squarer's ready count, 5 to 10 clock cycles, and first rises at most 183
-to 255 us after EN with the crystal running at the four corners (entoggle, final
-squarer), and 194 to 305 us over the corners and nine crossings before the section 6
-change.
+low for the squarer's settling timer and then its ready count, 5 to 10 clock cycles,
+and first rises 256 to 317 us after EN with the crystal running at the four corners
+(clkdip, EN after 2 ms off, runs fin_clkdip_CORNER of 2026-12-26; section 3), and 194
+to 305 us over the corners and nine crossings before the section 6 change.
 
 ## 6. Squarer noise and period jitter
 

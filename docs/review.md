@@ -34,7 +34,7 @@ run, and the result.
 | finding | severity | fix | test or run | result |
 |---|---|---|---|---|
 | R7: after a supply dip that does not reach 0 V, SENSE stays charged and the start-up stays disarmed, so IREF took 1.0 to 1.8 ms at ss_cold to return within 5 % | serious | an arm stage fires the kick whenever SENSE sits low against a small loop current: an LVT PMOS driven by VDD - V(SENSE) against a copy of M1 of about IREF/20, then an inverter to the kick gate | refdip bench: sixteen 100 us dips with 10 us edges, to 1.5 V down to 0 V in 0.1 V steps, recovery to within 5 % after each; at the four corners, in 30 mismatch samples at tt and at the crossings | worst recovery 331 us (tt), 456 (ss_cold), 366 (ss_hot), 272 us (ff_hot) on the schematic, against 767, 1651, 690 and 537 us with the first cut's start-up (`signoff sim signoff/epiq.toml refdip --corner CORNER`, before and after the change); 316 to 355 us over 30 samples at tt; 278 to 470 us at the nine crossings (`make crossings NAME=refdip`, core extracted); kick left at most 2.3e-6 % of IREF. Dips to about 0.85 to 0.95 V at ss_cold leave SENSE high and do not fire the kick, but the loop keeps a quarter of IREF and recovers alone within 470 us |
-| R8: from the second EN rise on, CLK goes high about 1 ns after EN and a short low pulse follows, with the crystal running or still | serious | power-down holds OUT3 low and OUT4 high, the state that means CLK low, and the output NOR is gated by a ready count instead of ENB: each squarer cycle moves a 34 fF charge into a 206 fF capacitor against a bleed, a Schmitt turns after 5 to 10 cycles, and its output is sampled only while OUT4 is high, so CLK first rises on a whole phase | entoggle bench: EN low for 20 us, 300 us and 5 us, with the crystal running (preset near 250 mV) and still; it counts CLK edges with the crystal still, phases shorter than 40 % of a period, CLK high at enable and glitches; four corners and nine crossings | on the final squarer (entoggle at the four corners, 2026-12-25, core extracted): 0 cut phases, clk_edges_still = 0, short_phases = 0, clk_high_at_enable = 0 and clk_glitches = 0, and no CLK rise while EN is low (clk_rises_disabled = 0 at the four corners, a figure added to entoggle's post script after that run and computed by it from the same run's waveform files); phases across the disables 47.4 to 52.3 % of a period, CLK falling 9.4 to 10.4 us after EN; shortest phase 45.65 (ss_hot) to 47.03 % (ff_hot); first CLK rise at most 214 (tt), 255 (ss_cold), 224 (ss_hot) and 183 us (ff_hot) after EN. The crossings were not rerun; the earlier figures are in the design notes, section 3 |
+| R8: from the second EN rise on, CLK goes high about 1 ns after EN and a short low pulse follows, with the crystal running or still | serious | power-down holds OUT3 low and OUT4 high, the state that means CLK low, and the output NOR is gated by a ready count instead of ENB: each squarer cycle moves a 34 fF charge into a 206 fF capacitor against a bleed, a Schmitt turns after 5 to 10 cycles, and its output is sampled only while OUT4 is high, so CLK first rises on a whole phase | entoggle bench: EN low for 20 us, 300 us and 5 us, with the crystal running (preset near 250 mV) and still; it counts CLK edges with the crystal still, phases shorter than 40 % of a period, CLK high at enable and glitches; four corners and nine crossings | on the squarer of 2026-12-25, before the settling timer of R22 (entoggle at the four corners, 2026-12-25, core extracted): 0 cut phases, clk_edges_still = 0, short_phases = 0, clk_high_at_enable = 0 and clk_glitches = 0, and no CLK rise while EN is low (clk_rises_disabled = 0 at the four corners, a figure added to entoggle's post script after that run and computed by it from the same run's waveform files); phases across the disables 47.4 to 52.3 % of a period, CLK falling 9.4 to 10.4 us after EN; shortest phase 45.65 (ss_hot) to 47.03 % (ff_hot); first CLK rise at most 214 (tt), 255 (ss_cold), 224 (ss_hot) and 183 us (ff_hot) after EN; with the timer, 256 to 317 us after EN (clkdip, 2 ms off, section 4). The crossings were not rerun; the earlier figures are in the design notes, section 3 |
 | R9: the squarer's input pseudo-resistor spans 55 MOhm to 0.6 TOhm, so the osc bench read duty at ss_cold while IN still moved (54.0 %, settling to 48.8 % after 20 ms) | serious | IN is driven by a unity-gain follower of REP with a 1.4 nA tail: its saturated output current bounds the time constant at every corner and is odd in IN - REP, so a symmetric swing leaves IN's mean on REP | sqduty: a -100 mV step of XIN's mean at 300 mV swing, the time until IN stays within 2 mV and IN's mean offset from REP; osc bench: IN's mean offset from REP over the window in which duty is read; four corners and nine crossings | after the squarer's change of design notes section 6, with Cc = 1.0 pF, IN settles in 1068 to 1434 us over the four corners (sqduty); the crossings were not rerun on it. Before that change IN's mean sat +3.4 to +4.5 mV above REP at the corners and +2.9 to +4.9 mV at the crossings (sqduty), and over the osc bench's duty window +1.6 mV (tt), +1.9 (ss_cold), +2.5 (ss_hot) and +0.8 mV (ff_hot); the earlier settling and duty figures are in the design notes, section 3 |
 | R10: f_clk came from the first and last edges, so two decks of one circuit gave 32.7705 and 32.7644 kHz | moderate | the period is fitted through every edge, rising and falling apart, and XIN's frequency through its interpolated rising and falling crossings; the osc bench's maximum step is 0.05 us, since the trapezoidal rule at 0.25 us ran the resonator 214 ppm slow | pytest cases: a period through jittered edges to 10 ppm, a clock pulled by 160 ppm read within 2 ppm, a missed edge refused, XIN's frequency under a drifting mean; osc bench at the four corners | f_clk 32.77322 (tt), 32.77297 (ss_cold), 32.77315 (ss_hot), 32.77330 kHz (ff_hot), and f_xin 32.77317, 32.77311, 32.77314 and 32.77320 kHz, so the two agree within 5 ppm (core extracted, `signoff run`); the same deck at tt gave 32.76623 kHz at a 0.25 us step and 32.77323 kHz at 0.05 us; the earlier fit's figures are in the design notes, section 4 |
 | R11: the forced-current preset lay 7 to 10 % above the amplitude of zero growth | moderate | `make preset` records the steady amplitude from a pair of free-running transients of the whole IP, one started below and one above, and the osc bench starts at 85 % of it | `make preset` at the four corners; the osc bench's growth rate | steady XIN amplitude 280.5 (tt), 270.6 (ss_cold), 291.7 (ss_hot), 299.8 mV (ff_hot), against 286.4, 281.1, 281.9 and 288.8 mV from the forced current; growth from 85 % of it 1.57, 4.79, 1.72 and 1.99 /s against the crystal's own -4.45 /s (osc bench, core extracted) |
