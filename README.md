@@ -57,12 +57,13 @@ which the top level joins, so that its loop margin is measured on the drawn cell
 After EN rises, CLK stays low until the squarer's ready count has seen 5 to 10 cycles
 of the crystal's swing, so the first CLK edge starts a whole phase. With the crystal
 running, it comes 256 to 317 us after EN over the four corners (clkdip bench, EN after
-2 ms off, core extracted, 2026-12-26). With the crystal still, CLK gives no edge. The
-mirror makes an internal enable ENI = EN or CLK, on which the reference, the mirror and
-the squarer run, so that when EN falls during a high phase the IP runs on until CLK
-falls at that phase's natural end, 9.4 to 10.4 us after EN in the entoggle bench
-(core extracted, 2026-12-25; phases of 47.4 to 52.3 % of a period), and only then
-powers down, with CLK held at 0. The EN pin drives gates only.
+2 ms off, core extracted, 2026-12-26, on the present squarer in the top level before
+the DAC, the detector and the controller entered it). With the crystal still, CLK
+gives no edge. The mirror makes an internal enable ENI = EN or CLK, on which the
+reference, the mirror and the squarer run, so that when EN falls during a high phase
+the IP runs on until CLK falls at that phase's natural end, 9.4 to 10.4 us after EN in
+the entoggle bench (core extracted, 2026-12-25; phases of 47.4 to 52.3 % of a period),
+and only then powers down, with CLK held at 0. The EN pin drives gates only.
 
 The reference and the Pierce stage are drawn, each by one Magic script in layout/,
 and every sign-off run simulates them extracted (capacitance only). The mirror and
